@@ -1,0 +1,182 @@
+"""Lane bench: two ends over the 10 cm line, both sending at once."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+from sawdex import baseline, errors, eye, wrdata  # noqa: E402
+
+EDGE = 20e-12
+CLOCK_EDGE = 25e-12
+SOURCE_OHMS = 50
+DATA_SWING = 0.3
+CLOCK_SWING = 0.6
+FAR_AHEAD = 65
+LEAD_BITS = 4
+TAIL_BITS = 12
+READ_AFTER = 0.85
+ENDS = ("near", "far")
+SAVED = ["v(xnear.outp)", "v(xnear.outn)", "v(xfar.outp)", "v(xfar.outn)",
+         "v(xnear.rxep)", "v(xnear.rxen)", "v(xnear.rxop)", "v(xnear.rxon)",
+         "v(xfar.rxep)", "v(xfar.rxen)", "v(xfar.rxop)", "v(xfar.rxon)", "i(vddnear)"]
+
+
+def pattern():
+    """The 8b/10b-coded PRBS7 record, as committed."""
+    lines = (ROOT / "tests" / "cases" / "lane_pattern.txt").read_text().split("\n")
+    bits = [line.strip() for line in lines if line.strip() and not line.startswith("#")]
+    if len(bits) != 1 or set(bits[0]) - {"0", "1"}:
+        raise ValueError("lane_pattern.txt must hold one line of 0 and 1")
+    return [int(bit) for bit in bits[0]]
+
+
+def data_source(name, node, bits, start, period, vdd, invert):
+    """A PWL source at the mean level until start, then the bits with real edges."""
+    high, low = vdd, vdd - DATA_SWING
+    points = [(0.0, vdd - DATA_SWING / 2)]
+    level = vdd - DATA_SWING / 2
+    for index, bit in enumerate(bits):
+        wanted = (low if bit else high) if invert else (high if bit else low)
+        edge_at = start + index * period
+        if wanted != level:
+            points += [(edge_at, level), (edge_at + EDGE, wanted)]
+            level = wanted
+    text = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+    return f"v{name} {name}s 0 pwl({text})\nr{name} {name}s {node} {SOURCE_OHMS}\n"
+
+
+def clock_source(name, node, first_fall, half, vdd, invert):
+    """A half-rate trapezoid clock whose falling edge (or rising, inverted) is centred on first_fall."""
+    high, low = vdd, vdd - CLOCK_SWING
+    period = 2 * half
+    delay = (first_fall - CLOCK_EDGE / 2) % period
+    start, end = (low, high) if invert else (high, low)
+    width = half - CLOCK_EDGE
+    return (f"v{name} {name}s 0 pulse({start} {end} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})\n"
+            f"r{name} {name}s {node} {SOURCE_OHMS}\n")
+
+
+def deck(bits, period, stop, falls, vdd):
+    """The lane transient: both ends, the line, sources and what is saved."""
+    far_bits = bits[FAR_AHEAD:] + bits[:FAR_AHEAD]
+    start = LEAD_BITS * period
+    text = [f"* lane at {1 / period / 1e9:g} Gb/s",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {ROOT}/cells/txcore.sp",
+            f".include {ROOT}/cells/sawdex_end.sp",
+            f".include {ROOT}/benches/line.sp"]
+    for end, sent in zip(ENDS, (bits, far_bits)):
+        text.append(f"vdd{end} vdd{end} 0 {vdd}")
+        text.append(f"ibias{end} vdd{end} ib{end} 100u")
+        text.append(data_source(f"txp{end}", f"txp{end}", sent, start, period, vdd, False))
+        text.append(data_source(f"txn{end}", f"txn{end}", sent, start, period, vdd, True))
+        text.append(clock_source(f"clkp{end}", f"clkp{end}", falls[end], period, vdd, False))
+        text.append(clock_source(f"clkn{end}", f"clkn{end}", falls[end], period, vdd, True))
+        text.append(f"x{end} vdd{end} 0 ib{end} txp{end} txn{end} pin{end}p pin{end}n clkp{end} clkn{end} "
+                    f"{end}_rxep {end}_rxen {end}_rxop {end}_rxon sawdex_end")
+        for port in ("rxep", "rxen", "rxop", "rxon"):
+            text.append(f"c{end}{port} {end}_{port} 0 10f")
+    text.append("xline pinnearp pinnearn pinfarp pinfarn 0 line")
+    text.append(".control")
+    text.append("set wr_singlescale\nset wr_vecnames")
+    text.append(f"save {' '.join(SAVED)}")
+    text.append(f"tran 1p {stop:.4e} 0 2p")
+    text.append(f"wrdata lane.dat {' '.join(SAVED)}")
+    text.append(".endc\n.end\n")
+    return "\n".join(text), start
+
+
+def simulate(name, text, folder):
+    """Run one ngspice transient and fail on any error in its log."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    began = time.monotonic()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n")
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", line, re.I)]
+    if done.returncode or bad:
+        raise RuntimeError(f"{name}: ngspice failed: {(bad or [f'exit {done.returncode}'])[0]}")
+    print(f"{name}: ngspice took {time.monotonic() - began:.0f} s", flush=True)
+    names = [re.sub(r"[()]", "_", vector).strip("_") for vector in SAVED]
+    record = wrdata.read(folder / "lane.dat", ["time", *SAVED])
+    (folder / "lane.dat").rename(folder / f"{name}.dat")
+    return record, names
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rate", type=float, default=10e9)
+    args = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period = 1 / args.rate
+    bits = pattern()
+    far_bits = bits[FAR_AHEAD:] + bits[:FAR_AHEAD]
+    received = {"near": far_bits, "far": bits}
+    stop = (LEAD_BITS + len(bits) + TAIL_BITS) * period
+
+    # find each end's eye centre with the clocks at an arbitrary phase
+    print(f"pass 1: {len(bits)} bits at {args.rate / 1e9:g} Gb/s, eye search", flush=True)
+    text, start = deck(bits, period, stop, {"near": 0.0, "far": 0.0}, vdd)
+    record, _ = simulate("eye_pass", text, folder)
+    time_axis = record["time"]
+    eyes = {}
+    for end in ENDS:
+        volts = record[f"v(x{end}.outp)"] - record[f"v(x{end}.outn)"]
+        eyes[end] = eye.measure(time_axis, volts, period, start, received[end])
+        print(f"{end} end: eye {eyes[end].height * 1e3:.1f} mV, {eyes[end].width:.3f} UI, "
+              f"first bit centred at {eyes[end].first_sample * 1e12:.1f} ps", flush=True)
+
+    # report the start from the operating point
+    offsets = []
+    for end in ENDS:
+        volts = record[f"v(x{end}.outp)"] - record[f"v(x{end}.outn)"]
+        offset = baseline.start_offset(time_axis, volts, eyes[end].sample_times(len(bits)), received[end], 10)
+        print(f"{end} end: first symbol {offset * 1e3:+.2f} mV from the mean levels", flush=True)
+        offsets.append(abs(offset))
+    print(f"start_offset_mv = {max(offsets) * 1e3:.2f}")
+
+    # clock the slicers at the eye centres and count every bit
+    print("pass 2: slicers clocked at the eye centres", flush=True)
+    falls = {end: eyes[end].first_sample for end in ENDS}
+    text, start = deck(bits, period, stop, falls, vdd)
+    record, _ = simulate("error_pass", text, folder)
+    time_axis = record["time"]
+    total = 0
+    for end in ENDS:
+        centres = eyes[end].sample_times(len(bits))
+        even = record[f"v(x{end}.rxep)"] - record[f"v(x{end}.rxen)"]
+        odd = record[f"v(x{end}.rxop)"] - record[f"v(x{end}.rxon)"]
+        wrong = 0
+        for parity, volts in ((0, even), (1, odd)):
+            chosen = slice(parity, None, 2)
+            count, _ = errors.count(time_axis, volts, centres[chosen] + READ_AFTER * period, received[end][chosen])
+            wrong += count
+        print(f"{end} end: {wrong} errors in {len(bits)} bits", flush=True)
+        total += wrong
+
+    # power of the near end over the pattern
+    supply = -record["i(vddnear)"]
+    window = (time_axis >= start) & (time_axis <= start + len(bits) * period)
+    power = vdd * np.trapz(supply[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+
+    print(f"errors = {total}")
+    print(f"eye_height_mv = {min(e.height for e in eyes.values()) * 1e3:.2f}")
+    print(f"eye_width_ui = {min(e.width for e in eyes.values()):.4f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,54 @@
+* Transmit bench: launch into a terminated line
+.include cells/txcore.sp
+.include cells/sawdex_end.sp
+.include benches/line.sp
+
+* supplies, bias and static clocks
+vdd vdd 0 {vdd}
+ibias vdd ib 100u
+vclkp ck 0 {vdd}
+vclkn ckb 0 {vdd-0.6}
+rclkp ck clkp 50
+rclkn ckb clkn 50
+
+* runs of five from the serializer, 20 ps edges through 50 ohm
+vdatap dps 0 pulse({vdd-0.3} {vdd} 200p 20p 20p 480p 1n)
+vdatan dns 0 pulse({vdd} {vdd-0.3} 200p 20p 20p 480p 1n)
+rdatap dps txp 50
+rdatan dns txn 50
+
+* one end into the line, far end in 100 ohm
+xend vdd 0 ib txp txn linep linen clkp clkn rxep rxen rxop rxon sawdex_end
+xline linep linen farp farn 0 line
+rfarp farp farc 50
+rfarn farn farc 50
+cfarc farc 0 10p
+
+.control
+save v(linep) v(linen) v(xend.xcore.xdriver.outtail) v(xend.xcore.np) v(xend.xcore.nn) v(xend.xcore.xdriver.pp) v(xend.xcore.xdriver.pn) i(vdd)
+tran 1p 4.2n 0 2p
+
+* settled levels at the ends of the runs
+let pins = v(linep) - v(linen)
+meas tran high1 find pins at=2.65n
+meas tran high2 find pins at=3.65n
+meas tran low1 find pins at=3.15n
+meas tran low2 find pins at=4.15n
+let launch_mvppd = 1e3 * ((high1 + high2) / 2 - (low1 + low2) / 2)
+echo "launch_mvppd = $&launch_mvppd"
+
+* output pair headroom over the pattern
+meas tran tail_low min v(xend.xcore.xdriver.outtail) from=2.2n to=4.2n
+meas tran drain_low min v(xend.xcore.np) from=2.2n to=4.2n
+meas tran gate_high max v(xend.xcore.xdriver.pp) from=2.2n to=4.2n
+let onpair_vds_min_mv = 1e3 * (drain_low - tail_low)
+let onpair_vgs_max_mv = 1e3 * (gate_high - tail_low)
+let tail_vds_min_mv = 1e3 * tail_low
+echo "onpair_vds_min_mv = $&onpair_vds_min_mv"
+echo "onpair_vgs_max_mv = $&onpair_vgs_max_mv"
+echo "tail_vds_min_mv = $&tail_vds_min_mv"
+meas tran supply avg i(vdd) from=2.2n to=4.2n
+let end_current_ma = -1e3 * supply
+echo "end_current_ma = $&end_current_ma"
+.endc
+.end

@@ -1,0 +1,24 @@
+* Receive AC coupling
+.subckt coupling vss vcm ap an bp bn gap gan gbp gbn
+
+* series capacitors, 600 fF each, well above the 40 to 60 fF at each amplifier gate
+* The bottom plate (minus) faces the bridge, whose low source impedance swamps
+* its substrate parasitic. The top plate faces the gate node, which sits on 8 kohm
+* and would otherwise pick up substrate noise and lose signal to the divider.
+xcap ap gap cap_cmim w=20u l=20u
+xcan an gan cap_cmim w=20u l=20u
+xcbp bp gbp cap_cmim w=20u l=20u
+xcbn bn gbn cap_cmim w=20u l=20u
+
+* bottom-plate parasitics, estimated from the kit's rfcmim plate-to-substrate terms at 20 by 20 um
+cplateap ap vss 7f
+cplatean an vss 7f
+cplatebp bp vss 7f
+cplatebn bn vss 7f
+
+* bias resistors to vcm, about 8 kohm for a 30 MHz corner with the gate load
+xrbap gap vcm vss rppd w=1u l=30u
+xrban gan vcm vss rppd w=1u l=30u
+xrbbp gbp vcm vss rppd w=1u l=30u
+xrbbn gbn vcm vss rppd w=1u l=30u
+.ends coupling

@@ -1,0 +1,5 @@
+* Transmit core
+.subckt txcore vdd vss vbn txp txn xap xbp xan xbn ap bp an bn
+xdriver vdd vss txp txn np nn vbn tx_driver
+xarms vdd vss np nn xap xbp xan xbn ap bp an bn hybrid_rc
+.ends txcore

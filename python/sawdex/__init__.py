@@ -1,0 +1,1 @@
+"""SAWDEX lane measurements."""

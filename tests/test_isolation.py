@@ -1,0 +1,93 @@
+"""Echo rejection and return loss tests."""
+
+import numpy as np
+import pytest
+
+from sawdex import isolation
+
+FREQ = np.array([0.5e9, 1e9, 2e9, 3e9, 4e9, 5e9, 6e9])
+
+
+def test_echo_worst_at_low_edge():
+    echo = np.array([0.9, 0.2, 0.1, 0.1, 0.1, 0.1, 0.9])
+    launch = np.ones(FREQ.size)
+    result = isolation.echo_rejection_db(FREQ, echo, launch, 1e9, 5e9)
+    assert result == pytest.approx(20 * np.log10(5), abs=1e-9)
+
+
+def test_echo_worst_at_high_edge():
+    echo = np.array([0.9, 0.1, 0.1, 0.1, 0.1, 0.2, 0.9])
+    launch = np.ones(FREQ.size)
+    result = isolation.echo_rejection_db(FREQ, echo, launch, 1e9, 5e9)
+    assert result == pytest.approx(20 * np.log10(5), abs=1e-9)
+
+
+def test_echo_uses_ratio_not_echo_alone():
+    # The largest echo is not the worst point, because the launch is larger there too.
+    echo = np.array([0.1, 0.4, 0.05, 0.1, 0.1, 0.1, 0.1])
+    launch = np.array([1.0, 4.0, 0.25, 1.0, 1.0, 1.0, 1.0])
+    result = isolation.echo_rejection_db(FREQ, echo, launch, 1e9, 5e9)
+    assert result == pytest.approx(20 * np.log10(5), abs=1e-9)
+
+
+def test_echo_complex_inputs():
+    echo = 0.1 * np.exp(1j * np.linspace(0, 3, FREQ.size))
+    launch = -1j * np.ones(FREQ.size)
+    result = isolation.echo_rejection_db(FREQ, echo, launch, 1e9, 5e9)
+    assert result == pytest.approx(20.0, abs=1e-9)
+
+
+def test_echo_band_edges_tolerate_rounding():
+    freq = FREQ * (1 + 1e-12)
+    echo = np.array([0.9, 0.2, 0.1, 0.1, 0.1, 0.1, 0.9])
+    result = isolation.echo_rejection_db(freq, echo, np.ones(FREQ.size), 1e9, 5e9)
+    assert result == pytest.approx(20 * np.log10(5), abs=1e-9)
+
+
+def test_return_loss_worst_first():
+    reflection = 10 ** (np.array([-8, -20, -20, -20, -20, -20, -3]) / 20)
+    assert isolation.return_loss_db(FREQ, reflection, 5e9) == pytest.approx(-8, abs=1e-9)
+
+
+def test_return_loss_worst_last():
+    reflection = 10 ** (np.array([-20, -20, -20, -20, -20, -8, -3]) / 20)
+    assert isolation.return_loss_db(FREQ, reflection, 5e9) == pytest.approx(-8, abs=1e-9)
+
+
+def test_return_loss_complex():
+    reflection = 0.1j * np.ones(FREQ.size)
+    assert isolation.return_loss_db(FREQ, reflection, 5e9) == pytest.approx(-20, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(7e9, 9e9), (1.1e9, 1.9e9)])
+def test_empty_band(low, high):
+    with pytest.raises(ValueError, match="no point"):
+        isolation.echo_rejection_db(FREQ, np.ones(FREQ.size), np.ones(FREQ.size), low, high)
+
+
+def test_return_loss_empty_band():
+    with pytest.raises(ValueError, match="no point"):
+        isolation.return_loss_db(FREQ, np.ones(FREQ.size), 0.1e9)
+
+
+def test_missing_input():
+    with pytest.raises(ValueError, match="missing"):
+        isolation.echo_rejection_db(FREQ, None, np.ones(FREQ.size), 1e9, 5e9)
+    with pytest.raises(ValueError, match="missing"):
+        isolation.return_loss_db(None, np.ones(FREQ.size), 5e9)
+
+
+def test_not_finite_input():
+    echo = np.full(FREQ.size, 0.1)
+    echo[3] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        isolation.echo_rejection_db(FREQ, echo, np.ones(FREQ.size), 1e9, 5e9)
+    reflection = np.full(FREQ.size, 0.1)
+    reflection[0] = np.inf
+    with pytest.raises(ValueError, match="not finite"):
+        isolation.return_loss_db(FREQ, reflection, 5e9)
+
+
+def test_length_mismatch():
+    with pytest.raises(ValueError, match="points"):
+        isolation.echo_rejection_db(FREQ, np.ones(3), np.ones(FREQ.size), 1e9, 5e9)
