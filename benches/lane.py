@@ -26,8 +26,8 @@ TAIL_BITS = 12
 READ_AFTER = 0.85
 ENDS = ("near", "far")
 SAVED = ["v(xnear.outp)", "v(xnear.outn)", "v(xfar.outp)", "v(xfar.outn)",
-         "v(xnear.rxep)", "v(xnear.rxen)", "v(xnear.rxop)", "v(xnear.rxon)",
-         "v(xfar.rxep)", "v(xfar.rxen)", "v(xfar.rxop)", "v(xfar.rxon)", "i(vddnear)"]
+         "v(near_rxep)", "v(near_rxen)", "v(near_rxop)", "v(near_rxon)",
+         "v(far_rxep)", "v(far_rxen)", "v(far_rxop)", "v(far_rxon)", "i(vddnear)"]
 
 
 def pattern():
@@ -157,8 +157,8 @@ def main():
     total = 0
     for end in ENDS:
         centres = eyes[end].sample_times(len(bits))
-        even = record[f"v(x{end}.rxep)"] - record[f"v(x{end}.rxen)"]
-        odd = record[f"v(x{end}.rxop)"] - record[f"v(x{end}.rxon)"]
+        even = record[f"v({end}_rxep)"] - record[f"v({end}_rxen)"]
+        odd = record[f"v({end}_rxop)"] - record[f"v({end}_rxon)"]
         wrong = 0
         for parity, volts in ((0, even), (1, odd)):
             chosen = slice(parity, None, 2)
@@ -170,7 +170,9 @@ def main():
     # power of the near end over the pattern
     supply = -record["i(vddnear)"]
     window = (time_axis >= start) & (time_axis <= start + len(bits) * period)
-    power = vdd * np.trapz(supply[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+    times, amps = time_axis[window], supply[window]
+    charge = np.sum((amps[1:] + amps[:-1]) / 2 * np.diff(times))
+    power = vdd * charge / (times[-1] - times[0])
 
     print(f"errors = {total}")
     print(f"eye_height_mv = {min(e.height for e in eyes.values()) * 1e3:.2f}")

@@ -6,9 +6,15 @@ vamp vdda 0 {vdd}
 ibias vdd ib 100u
 xbias vdd 0 ib vbn vcm bias
 
+* static clocks, even slicer tracking and odd slicer holding
+vclkp ck 0 {vdd}
+vclkn ckb 0 {vdd-0.6}
+rclkp ck clkp 50
+rclkn ckb clkn 50
+
 * bridge nodes, 27 ohm sources at vdd - 0.15 V
-* AC: far-end-like, A and B of each wire apart, then launch-like for the gate load.
-* Transient: launch-like, A+ = B+ and A- = B-, 200 mV a side, 20 ps edges.
+* AC drives the far-end case, A and B of each wire apart. The transient drives
+* the launch case, A+ = B+ and A- = B-, 200 mV a side with 20 ps edges.
 vsap sap 0 dc {vdd-0.15} ac 0.25 pwl(0 {vdd-0.15} 200p {vdd-0.15} 220p {vdd+0.05} 600p {vdd+0.05} 620p {vdd-0.35} 1000p {vdd-0.35} 1020p {vdd+0.05} 1400p {vdd+0.05} 1420p {vdd-0.35})
 vsbp sbp 0 dc {vdd-0.15} ac -0.25 pwl(0 {vdd-0.15} 200p {vdd-0.15} 220p {vdd+0.05} 600p {vdd+0.05} 620p {vdd-0.35} 1000p {vdd-0.35} 1020p {vdd+0.05} 1400p {vdd+0.05} 1420p {vdd-0.35})
 vsan san 0 dc {vdd-0.15} ac -0.25 pwl(0 {vdd-0.15} 200p {vdd-0.15} 220p {vdd-0.35} 600p {vdd-0.35} 620p {vdd+0.05} 1000p {vdd+0.05} 1020p {vdd-0.35} 1400p {vdd-0.35} 1420p {vdd+0.05})
@@ -26,11 +32,13 @@ visbp gbpc gbp 0
 * amplifier under test
 xamp vdda 0 vbn gap gbp gan gbn outp outn rx_amp
 
-* both slicers, estimated at 25 fF a slicer input
-cevenp outp 0 25f
-ceven outn 0 25f
-coddp outp 0 25f
-codd outn 0 25f
+* both slicers as load, 10 fF estimated on each slicer output
+xeven vdd 0 outp outn clkp clkn rxep rxen vbn slicer
+xodd vdd 0 outp outn clkn clkp rxop rxon vbn slicer
+crxep rxep 0 10f
+crxen rxen 0 10f
+crxop rxop 0 10f
+crxon rxon 0 10f
 
 .control
 save v(vdd) v(outp) v(outn) v(gap) v(gbp) v(gan) v(gbn) v(xamp.tail1) v(xamp.tail2) i(vamp) i(visap) i(visbp)
@@ -39,12 +47,14 @@ save v(vdd) v(outp) v(outn) v(gap) v(gbp) v(gan) v(gbn) v(xamp.tail1) v(xamp.tai
 op
 let out_cm_v = (v(outp) + v(outn)) / 2
 let out_cm_drop_mv = 1e3 * (v(vdd) - out_cm_v)
+let out_offset_mv = 1e3 * (v(outp) - v(outn))
 let amp_current_ma = -1e3 * i(vamp)
 let tail1_v = v(xamp.tail1)
 let tail2_v = v(xamp.tail2)
 let gate_cm_v = v(gap)
 echo "out_cm_v = $&out_cm_v"
 echo "out_cm_drop_mv = $&out_cm_drop_mv"
+echo "out_offset_mv = $&out_offset_mv"
 echo "amp_current_ma = $&amp_current_ma"
 echo "tail1_v = $&tail1_v"
 echo "tail2_v = $&tail2_v"

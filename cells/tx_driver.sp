@@ -13,8 +13,8 @@ xmpren pp txn pretail vss sg13_lv_nmos w=64u l=0.13u ng=16
 xmpretail pretail vbn vss vss sg13_lv_nmos w=900u l=0.5u ng=90
 
 * output pair, 7 mA at 60 uA per um for a gate-source voltage near 0.7 V
-xmoutp nn pp outtail vss sg13_lv_nmos w=160u l=0.13u ng=32
-xmoutn np pn outtail vss sg13_lv_nmos w=160u l=0.13u ng=32
+xmoutp nn pp outtail vss sg13_lv_nmos w=200u l=0.13u ng=40
+xmoutn np pn outtail vss sg13_lv_nmos w=200u l=0.13u ng=40
 * output tail, about 14 mA from vbn
 xmouttail outtail vbn vss vss sg13_lv_nmos w=1400u l=0.5u ng=140
 
