@@ -5,6 +5,12 @@ vdd vdd 0 {vdd}
 ibias vdd ib 100u
 xbias vdd 0 ib vbn vcm bias
 
+* static clocks, even slicer tracking and odd slicer holding
+vclkp ck 0 {vdd}
+vclkn ckb 0 {vdd-0.6}
+rclkp ck clkp 50
+rclkn ckb clkn 50
+
 * bridge nodes, 27 ohm sources at vdd - 0.15 V, A+ driven and the others quiet
 vsap sap 0 dc {vdd-0.15} ac 1
 vsbp sbp 0 dc {vdd-0.15} ac 0
@@ -15,13 +21,15 @@ rsbp sbp bp 27
 rsan san an 27
 rsbn sbn bn 27
 
-* coupling into the amplifier, both slicers estimated at 25 fF a slicer input
+* coupling into the amplifier and both slicers
 xcouple 0 vcm ap an bp bn gap gan gbp gbn coupling
 xamp vdd 0 vbn gap gbp gan gbn outp outn rx_amp
-cevenp outp 0 25f
-ceven outn 0 25f
-coddp outp 0 25f
-codd outn 0 25f
+xeven vdd 0 outp outn clkp clkn rxep rxen vbn slicer
+xodd vdd 0 outp outn clkn clkp rxop rxon vbn slicer
+crxep rxep 0 10f
+crxen rxen 0 10f
+crxop rxop 0 10f
+crxon rxon 0 10f
 
 .control
 save v(gap) v(gbp) v(gan) v(gbn) v(sap) v(sbp) v(san) v(sbn)

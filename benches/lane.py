@@ -143,8 +143,8 @@ def main():
     offsets = []
     for end in ENDS:
         volts = record[f"v(x{end}.outp)"] - record[f"v(x{end}.outn)"]
-        offset = baseline.start_offset(time_axis, volts, eyes[end].sample_times(len(bits)), received[end], 10)
-        print(f"{end} end: first symbol {offset * 1e3:+.2f} mV from the mean levels", flush=True)
+        offset = baseline.start_offset(time_axis, volts, eyes[end].sample_times(len(bits)), received[end], period)
+        print(f"{end} end: {offset * 1e3:+.2f} mV from the settled level before the first far-end bit", flush=True)
         offsets.append(abs(offset))
     print(f"start_offset_mv = {max(offsets) * 1e3:.2f}")
 

@@ -41,7 +41,7 @@ crxop rxop 0 10f
 crxon rxon 0 10f
 
 .control
-save v(vdd) v(outp) v(outn) v(gap) v(gbp) v(gan) v(gbn) v(xamp.tail1) v(xamp.tail2) i(vamp) i(visap) i(visbp)
+save v(vdd) v(outp) v(outn) v(gap) v(gbp) v(gan) v(gbn) v(xamp.tail1) v(xamp.tail2) v(xamp.midp) i(vamp) i(visap) i(visbp)
 
 * operating point
 op
@@ -51,6 +51,7 @@ let out_offset_mv = 1e3 * (v(outp) - v(outn))
 let amp_current_ma = -1e3 * i(vamp)
 let tail1_v = v(xamp.tail1)
 let tail2_v = v(xamp.tail2)
+let mid_v = v(xamp.midp)
 let gate_cm_v = v(gap)
 echo "out_cm_v = $&out_cm_v"
 echo "out_cm_drop_mv = $&out_cm_drop_mv"
@@ -58,6 +59,7 @@ echo "out_offset_mv = $&out_offset_mv"
 echo "amp_current_ma = $&amp_current_ma"
 echo "tail1_v = $&tail1_v"
 echo "tail2_v = $&tail2_v"
+echo "mid_v = $&mid_v"
 echo "gate_cm_v = $&gate_cm_v"
 
 * gain from the difference of the line and balance inputs

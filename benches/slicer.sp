@@ -1,6 +1,6 @@
 * Slicer testbench
 
-* supplies and bias, the slicer on its own supply to read its current
+* supplies and bias, the slicer on its own supply to read its tail current
 vdd vdd 0 {vdd}
 vsl vdds 0 {vdd}
 ibias vdd ib 100u
@@ -13,12 +13,12 @@ rclkp ckps clkp 50
 rclkn ckns clkn 50
 
 * inputs at the amplifier's common mode through its 200 ohm loads
-* voffp and voffn carry the searched DC offset, vstepp and vstepn the data for the timing run.
+* voffp and voffn carry the searched offset, vstepp and vstepn the data of the timing run.
 vcm cm 0 {vdd-0.4}
 voffp pa cm dc 0
-vstepp pb pa pulse(0 0 140p 20p 20p 180p 400p)
+vstepp pb pa pwl(0 0 1n 0)
 voffn cm na dc 0
-vstepn na nb pulse(0 0 140p 20p 20p 180p 400p)
+vstepn na nb pwl(0 0 1n 0)
 rinp pb inp 200
 rinn nb inn 200
 
@@ -28,10 +28,10 @@ cloadp outp 0 10f
 cloadn outn 0 10f
 
 .control
-save v(outp) v(outn) v(clkp) v(clkn) v(xdut.tail) i(vsl)
+save v(outp) v(outn) v(clkp) v(clkn) i(vsl)
 
 * bisect the offset over +-60 mV in 12 steps
-* Each step starts from a fresh operating point in the track phase and reads the
+* Each step starts from a fresh operating point in the tracking phase and reads the
 * latch at the end of the third hold, so no earlier decision biases the result.
 let lower = -60m
 let upper = 60m
@@ -51,52 +51,63 @@ while step < 12
   else
     let lower = middle
   end
-  echo "step $&step: $&middle V gives $decided V"
+  echo "search step $&step: input $&middle V, output $decided V"
   let step = step + 1
 end
 let offset = (lower + upper) / 2
 
-* report the signed offset, whose sigma over the samples is the row
+* print the signed offset, because the row takes its sigma and |offset| would read 40% low
 let offset_mv = 1e3 * offset
 echo "offset_mv = $&offset_mv"
 
-* toggle the input +-10 mV about the offset each cycle
+* drive 50 mV for two cycles, then toggle +-20 mV about the offset every cycle
+* The toggle is the smallest eye that the lane must resolve, and each decision follows
+* a full-swing decision of the other sign.
 let half = offset / 2
 alter voffp dc = $&half
 alter voffn dc = $&half
-alter @vstepp[pulse] = [ 5m -5m 140p 20p 20p 180p 400p ]
-alter @vstepn[pulse] = [ 5m -5m 140p 20p 20p 180p 400p ]
-tran 0.5p 1000p
+alter @vstepp[pwl] = [ 0 25m 330p 25m 350p -10m 530p -10m 550p 10m 730p 10m 750p -10m 930p -10m 950p 10m ]
+alter @vstepn[pwl] = [ 0 25m 330p 25m 350p -10m 530p -10m 550p 10m 730p 10m 750p -10m 930p -10m 950p 10m ]
+tran 0.5p 1200p
+linearize
 
-* find the hold edges at 700 ps and 900 ps from the clock at the pins
+* take the held swing at the end of the second hold
 let clock = v(clkp) - v(clkn)
 let out = v(outp) - v(outn)
-meas tran edge_fall when clock=0 fall=4
-meas tran edge_rise when clock=0 fall=5
-
-* take the held swing at the end of each hold
-meas tran held_low find out at=790p
-meas tran held_high find out at=990p
-let half_low = held_low / 2
-let half_high = held_high / 2
-
-* time each decision to half its held swing
-meas tran cross_low when out=half_low fall=1 td=edge_fall
-meas tran cross_high when out=half_high rise=1 td=edge_rise
-let decision_low = cross_low - edge_fall
-let decision_high = cross_high - edge_rise
-let decision_ps = 1e12 * (decision_low + (decision_high - decision_low) * (decision_high gt decision_low))
-let swing_mv = 1e3 * (abs(held_low) + (abs(held_high) - abs(held_low)) * (abs(held_high) lt abs(held_low)))
-echo "decision_ps = $&decision_ps"
+meas tran held find out at=390p
+let swing_mv = 1e3 * held
 echo "swing_mv = $&swing_mv"
 
-* read the tail current from the slicer supply over the last cycle
-meas tran supply_avg avg i(vsl) from=800p to=1000p
-let supply_ma = -1e3 * supply_avg
-echo "supply_ma = $&supply_ma"
+* time each decision from the clock crossing to half the held swing
+* A decision that never gets there reads about 1e12 ps.
+let rise = held / 2
+let fall = -rise
+let late = 1
+let edge1 = vecmin(time + late * ((time lt 490p) + (clock gt 0)))
+let edge2 = vecmin(time + late * ((time lt 690p) + (clock gt 0)))
+let edge3 = vecmin(time + late * ((time lt 890p) + (clock gt 0)))
+let edge4 = vecmin(time + late * ((time lt 1090p) + (clock gt 0)))
+let cross1 = vecmin(time + late * ((time lt edge1) + (out gt fall)))
+let cross2 = vecmin(time + late * ((time lt edge2) + (out lt rise)))
+let cross3 = vecmin(time + late * ((time lt edge3) + (out gt fall)))
+let cross4 = vecmin(time + late * ((time lt edge4) + (out lt rise)))
+let delays = 1e12 * vector(4)
+let delays[0] = 1e12 * (cross1 - edge1)
+let delays[1] = 1e12 * (cross2 - edge2)
+let delays[2] = 1e12 * (cross3 - edge3)
+let delays[3] = 1e12 * (cross4 - edge4)
+let decision_ps = vecmax(delays)
+echo "decision_ps = $&decision_ps"
 
-* check the tail node headroom at the end of a track phase
-meas tran tail_track_v find v(xdut.tail) at=890p
-echo "tail_track_v = $&tail_track_v"
+* read the tail current from the slicer supply in each phase
+meas tran track_avg avg i(vsl) from=1020p to=1090p
+meas tran hold_avg avg i(vsl) from=1120p to=1190p
+meas tran cycle_avg avg i(vsl) from=1000p to=1200p
+let tail_track_ma = -1e3 * track_avg
+let tail_hold_ma = -1e3 * hold_avg
+let supply_ma = -1e3 * cycle_avg
+echo "tail_track_ma = $&tail_track_ma"
+echo "tail_hold_ma = $&tail_hold_ma"
+echo "supply_ma = $&supply_ma"
 .endc
 .end

@@ -25,7 +25,7 @@ rfarn farn farc 50
 cfarc farc 0 10p
 
 .control
-save v(linep) v(linen) v(xend.xcore.xdriver.outtail) v(xend.xcore.np) v(xend.xcore.nn) v(xend.xcore.xdriver.pp) v(xend.xcore.xdriver.pn) i(vdd)
+save v(linep) v(linen) v(xend.gap) v(xend.gbp) v(xend.gan) v(xend.gbn) v(xend.outp) v(xend.outn) v(xend.xcore.xdriver.outtail) v(xend.xcore.np) v(xend.xcore.nn) v(xend.xcore.xdriver.pp) v(xend.xcore.xdriver.pn) i(vdd)
 tran 1p 4.2n 0 2p
 
 * settled levels at the ends of the runs
@@ -47,6 +47,18 @@ let tail_vds_min_mv = 1e3 * tail_low
 echo "onpair_vds_min_mv = $&onpair_vds_min_mv"
 echo "onpair_vgs_max_mv = $&onpair_vgs_max_mv"
 echo "tail_vds_min_mv = $&tail_vds_min_mv"
+* launch at each receive pair's own input, which must stay far inside its linear range
+let pair_line = abs(v(xend.gap) - v(xend.gbp))
+let pair_balance = abs(v(xend.gbn) - v(xend.gan))
+let rx_out = abs(v(xend.outp) - v(xend.outn))
+meas tran pair_line_peak max pair_line from=2.2n to=4.2n
+meas tran pair_balance_peak max pair_balance from=2.2n to=4.2n
+meas tran rx_out_peak max rx_out from=2.2n to=4.2n
+let pair_launch_mv = 1e3 * max(pair_line_peak, pair_balance_peak)
+let rx_out_launch_mv = 1e3 * rx_out_peak
+echo "pair_launch_mv = $&pair_launch_mv"
+echo "rx_out_launch_mv = $&rx_out_launch_mv"
+
 meas tran supply avg i(vdd) from=2.2n to=4.2n
 let end_current_ma = -1e3 * supply
 echo "end_current_ma = $&end_current_ma"

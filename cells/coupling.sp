@@ -1,14 +1,16 @@
 * Receive AC coupling
 .subckt coupling vss vcm ap an bp bn gap gan gbp gbn
 
-* series capacitors, 600 fF each, well above the 40 to 60 fF at each amplifier gate
-* The bottom plate (minus) faces the bridge, whose low source impedance swamps
-* its substrate parasitic. The top plate faces the gate node, which sits on 8 kohm
-* and would otherwise pick up substrate noise and lose signal to the divider.
-xcap ap gap cap_cmim w=20u l=20u
-xcan an gan cap_cmim w=20u l=20u
-xcbp bp gbp cap_cmim w=20u l=20u
-xcbn bn gbn cap_cmim w=20u l=20u
+* series capacitors, 600 fF each
+* An amplifier gate loads them with about 160 fF in the far-end case and 65 fF
+* at launch, so about 20% of the far-end signal is lost in the divider.
+* The bottom plate (MINUS) faces the bridge, whose low source impedance swamps
+* its substrate parasitic. The top plate (PLUS) faces the gate node, which sits
+* on 8 kohm and would otherwise pick up substrate noise.
+xcap gap ap cap_cmim w=20u l=20u
+xcan gan an cap_cmim w=20u l=20u
+xcbp gbp bp cap_cmim w=20u l=20u
+xcbn gbn bn cap_cmim w=20u l=20u
 
 * bottom-plate parasitics, estimated from the kit's rfcmim plate-to-substrate terms at 20 by 20 um
 cplateap ap vss 7f

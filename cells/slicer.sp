@@ -1,26 +1,31 @@
 * CML latch slicer
 .subckt slicer vdd vss inp inn clkp clkn outp outn vbn
 
-* loads, about 370 ohm, so 1.5 mA gives about 550 mV held
-xrp vdd outp vss rppd w=3u l=4u
-xrn vdd outn vss rppd w=3u l=4u
+* loads, about 320 ohm, for a held swing near 550 mV at tt
+* Kept low so that the tracking phase clears the previous decision within 100 ps.
+xrp vdd outp vss rppd w=3u l=3.4u
+xrn vdd outn vss rppd w=3u l=3.4u
 
-* tracking pair, 3.2 um2 a device for about 3 mV of pair offset
-xm1 outn inp track vss sg13_lv_nmos w=16u l=0.2u ng=4
-xm2 outp inn track vss sg13_lv_nmos w=16u l=0.2u ng=4
+* tracking pair, 4.8 um2 a device for 2.5 mV of pair offset
+* At l=0.2u the halo implant raises the threshold less than at 0.13u, which buys headroom
+* at the vdd - 0.4 V input common mode.
+xm1 outn inp track vss sg13_lv_nmos w=24u l=0.2u ng=6
+xm2 outp inn track vss sg13_lv_nmos w=24u l=0.2u ng=6
 
 * latch pair, minimum length for the most gm per fF of node load
-xm3 outn outp latch vss sg13_lv_nmos w=20u l=0.13u ng=4
-xm4 outp outn latch vss sg13_lv_nmos w=20u l=0.13u ng=4
+xm3 outn outp latch vss sg13_lv_nmos w=16u l=0.13u ng=4
+xm4 outp outn latch vss sg13_lv_nmos w=16u l=0.13u ng=4
 
-* clock pair, wide so that the on side drops about 25 mV
-xm5 track clkp tail vss sg13_lv_nmos w=32u l=0.13u ng=8
-xm6 latch clkn tail vss sg13_lv_nmos w=32u l=0.13u ng=8
+* clock switches, operated in triode
+* The low clock level sits only about 0.45 V above the tail, so neither switch turns fully
+* off. They are kept narrow to hold the leakage of the off side near 30 uA.
+xm5 track clkp tail vss sg13_lv_nmos w=16u l=0.13u ng=4
+xm6 latch clkn tail vss sg13_lv_nmos w=14u l=0.13u ng=4
 
 * tail from vbn
-* At 1.08 V the tail sits at 50 to 100 mV, below saturation, so it is sized for the
-* current it carries there rather than by the mirror ratio.
-xm7 tail vbn vss vss sg13_lv_nmos w=200u l=0.5u ng=40
+* The tail sits at 0.04 to 0.1 V at tt and ss, below saturation, so it is sized for about
+* 1.6 mA there rather than by the mirror ratio (2.4 mA when saturated, as at ff).
+xm7 tail vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=48
 
 * estimated output wiring, 3 fF a side
 cwirep outp vss 3f

@@ -6,58 +6,61 @@ import pytest
 from sawdex import baseline
 
 PERIOD = 100e-12
+LEAD = 8
 
 
-def record(bits, step, decay):
-    """Sampled NRZ of +-0.1 V with a decaying baseline step added."""
-    time = np.arange(len(bits) * 100) * PERIOD / 100
-    level = np.where(np.repeat(bits, 100) == 1, 0.1, -0.1)
-    return time, level + step * np.exp(-time / decay)
+def record(bits, before, offset=0.0):
+    """A level before the bits, then NRZ of +-0.1 V about offset."""
+    time = np.arange((LEAD + len(bits)) * 100) * PERIOD / 100
+    level = np.where(np.repeat(bits, 100) == 1, 0.1, -0.1) + offset
+    volts = np.concatenate([np.full(LEAD * 100, before), level])
+    centres = (LEAD + np.arange(len(bits)) + 0.5) * PERIOD
+    return time, volts, centres
 
 
-def test_known_step():
-    print("checking a known baseline step")
-    bits = np.tile([1, 0, 0, 1, 1, 0, 1, 0], 20)
-    time, volts = record(bits, 0.02, 200e-12)
-    centres = (np.arange(bits.size) + 0.5) * PERIOD
-    step = 0.02 * np.exp(-centres / 200e-12)
-    ones = bits == 1
-    means = np.where(ones, step[ones].mean(), step[~ones].mean())
-    expected = np.mean((step - means)[:10])
-    found = baseline.start_offset(time, volts, centres, bits, 10)
-    assert found == pytest.approx(expected, rel=0.05, abs=2e-4)
+def test_known_start_level():
+    print("checking a known start level")
+    bits = np.tile([1, 0, 0, 1, 1, 0, 1, 0], 16)
+    time, volts, centres = record(bits, 0.012, offset=0.003)
+    found = baseline.start_offset(time, volts, centres, bits, PERIOD)
+    assert found == pytest.approx(0.009, abs=2e-4)
 
 
-def test_sign_follows_step():
+def test_sign_follows_start():
     bits = np.tile([1, 0, 1, 1, 0, 0], 20)
-    centres = (np.arange(bits.size) + 0.5) * PERIOD
-    up = baseline.start_offset(*record(bits, 0.03, 300e-12), centres, bits, 10)
-    down = baseline.start_offset(*record(bits, -0.03, 300e-12), centres, bits, 10)
-    assert up > 0.005 and down < -0.005
+    up = baseline.start_offset(*record(bits, 0.02), bits, PERIOD)
+    down = baseline.start_offset(*record(bits, -0.02), bits, PERIOD)
+    assert up == pytest.approx(0.02, abs=2e-4) and down == pytest.approx(-0.02, abs=2e-4)
 
 
-def test_settled_record_is_near_zero():
-    bits = np.tile([1, 0, 1, 1, 0, 0], 20)
-    centres = (np.arange(bits.size) + 0.5) * PERIOD
-    assert abs(baseline.start_offset(*record(bits, 0.0, 1e-12), centres, bits, 10)) < 1e-6
+def test_unbalanced_pattern_keeps_the_midpoint():
+    bits = np.tile([1, 1, 1, 0], 30)
+    found = baseline.start_offset(*record(bits, 0.0), bits, PERIOD)
+    assert abs(found) < 1e-6
 
 
-def test_too_many_bits_fails():
-    bits = np.tile([1, 0], 10)
-    centres = (np.arange(bits.size) + 0.5) * PERIOD
+def test_window_before_record_fails():
+    bits = np.tile([1, 0], 20)
     with pytest.raises(ValueError):
-        baseline.start_offset(*record(bits, 0.0, 1e-12), centres, bits, 30)
+        baseline.start_offset(*record(bits, 0.0), bits, PERIOD, window_bits=LEAD)
 
 
-def test_sample_outside_record_fails():
-    bits = np.tile([1, 0], 10)
-    centres = (np.arange(bits.size) + 5.5) * PERIOD
+def test_sample_after_record_fails():
+    bits = np.tile([1, 0], 20)
+    time, volts, centres = record(bits, 0.0)
     with pytest.raises(ValueError):
-        baseline.start_offset(*record(bits, 0.0, 1e-12), centres, bits, 5)
+        baseline.start_offset(time, volts, centres + 5 * PERIOD, bits, PERIOD)
 
 
 def test_one_class_only_fails():
     bits = np.ones(20, dtype=int)
-    centres = (np.arange(bits.size) + 0.5) * PERIOD
     with pytest.raises(ValueError):
-        baseline.start_offset(*record(bits, 0.0, 1e-12), centres, bits, 5)
+        baseline.start_offset(*record(bits, 0.0), bits, PERIOD)
+
+
+def test_garbled_waveform_fails():
+    bits = np.tile([1, 0], 20)
+    time, volts, centres = record(bits, 0.0)
+    volts[50] = np.nan
+    with pytest.raises(ValueError):
+        baseline.start_offset(time, volts, centres, bits, PERIOD)
