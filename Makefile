@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all pattern test pytest signoff lane clean
+.PHONY: all pattern test pytest signoff lane line clean
 
 all: pattern
 
@@ -16,6 +16,10 @@ pattern:
 # run the lane at typical and print its errors and eyes
 lane:
 	signoff sim signoff/sawdex.toml lane --corner tt
+
+# check the bench line's loss and match
+line:
+	cd benches && ngspice -b line_ac.sp | grep -E "_db "
 
 pytest:
 	python3 -m pytest -q

@@ -96,7 +96,7 @@ def deck(bits, period, stop, falls, vdd):
     return "\n".join(text), start
 
 
-def simulate(name, text, folder):
+def simulate(name, text, folder, stop):
     """Run one ngspice transient and fail on any error in its log."""
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -105,12 +105,14 @@ def simulate(name, text, folder):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", line, re.I)]
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
     if done.returncode or bad:
         raise RuntimeError(f"{name}: ngspice failed: {(bad or [f'exit {done.returncode}'])[0]}")
     print(f"{name}: ngspice took {time.monotonic() - began:.0f} s", flush=True)
     names = [re.sub(r"[()]", "_", vector).strip("_") for vector in SAVED]
     record = wrdata.read(folder / "lane.dat", ["time", *SAVED])
+    if record["time"][-1] < stop * 0.999:
+        raise RuntimeError(f"{name}: the transient stopped at {record['time'][-1]:.4e} s of {stop:.4e} s")
     (folder / "lane.dat").rename(folder / f"{name}.dat")
     return record, names
 
@@ -130,7 +132,7 @@ def main():
     # find each end's eye centre with the clocks at an arbitrary phase
     print(f"pass 1: {len(bits)} bits at {args.rate / 1e9:g} Gb/s, eye search", flush=True)
     text, start = deck(bits, period, stop, {"near": 0.0, "far": 0.0}, vdd)
-    record, _ = simulate("eye_pass", text, folder)
+    record, _ = simulate("eye_pass", text, folder, stop)
     time_axis = record["time"]
     eyes = {}
     for end in ENDS:
@@ -152,7 +154,7 @@ def main():
     print("pass 2: slicers clocked at the eye centres", flush=True)
     falls = {end: eyes[end].first_sample for end in ENDS}
     text, start = deck(bits, period, stop, falls, vdd)
-    record, _ = simulate("error_pass", text, folder)
+    record, _ = simulate("error_pass", text, folder, stop)
     time_axis = record["time"]
     total = 0
     for end in ENDS:
