@@ -79,7 +79,8 @@ let swing_mv = 1e3 * held
 echo "swing_mv = $&swing_mv"
 
 * time each decision from the clock crossing to half the held swing
-* A decision that never gets there reads about 1e12 ps.
+* A decision that never gets there leaves its crossing past the end of the run,
+* and then no decision time is printed.
 let rise = held / 2
 let fall = -rise
 let late = 1
@@ -97,7 +98,11 @@ let delays[1] = 1e12 * (cross2 - edge2)
 let delays[2] = 1e12 * (cross3 - edge3)
 let delays[3] = 1e12 * (cross4 - edge4)
 let decision_ps = vecmax(delays)
-echo "decision_ps = $&decision_ps"
+if decision_ps < 200
+  echo "decision_ps = $&decision_ps"
+else
+  echo "decision: a toggle of 20 mV was not resolved within the hold"
+end
 
 * read the tail current from the slicer supply in each phase
 meas tran track_avg avg i(vsl) from=1020p to=1090p

@@ -24,7 +24,7 @@ second one.
      - Every lane transient holds txp = txn at both ends for the operating
        point and steps into the first bit at the first edge, so the coupling
        capacitors start at the mean of the DC-balanced pattern.
-     - lane bench, ``start_offset_mv`` at tt (at most 5 mV), then errors_tt
+     - lane bench, own row start_offset at tt (at most 5 mV), then errors_tt
    * - Four summing resistors form the receive input as half of the bridge
        difference. The far-end signal is halved and the echo row reads 6 dB
        better than the real balance, so it passes with Rbal anywhere from 30
@@ -78,14 +78,14 @@ second one.
      - moderate
      - Budget the offset at the decision for both: at most 8 mV sigma from
        the amplifier at its output, 4.5 mV from the slicer.
-     - a mismatch run of rx_amp outside CI, kept in the notes
+     - rxamp bench, own row rx_offset (30 samples), still open at 8.9 mV
    * - An LTRA line with its loss in G draws about 9 mA of DC into ground, and
        with its loss in R adds a flat 23 ohm.
      - moderate
      - LTRA segments carry only a realistic DC resistance. Small skin-effect
        sections in series and R-C dielectric shunts between them give about
        2 dB at 5 GHz and draw no DC.
-     - the line's own AC check in the notes
+     - ``make line``, figures in the line's design notes
    * - A CI run holds about 14 lane transients, not four.
      - moderate
      - Run them in parallel, one thread each, and time one pass at ss_cold.
@@ -111,7 +111,9 @@ second one.
      - One pair senses A+ against B+, the other B- against A-, on the same
        loads. The launch is then common mode at each pair and the output is
        unchanged. Echo is taken at each pair's own inputs.
-     - rxamp bench (launch-like drive, pair inputs printed), port bench
+     - tx bench, own row rx_pair_launch (the launch at each pair's own
+       input while the end transmits), and the rxamp bench's launch-like
+       drive
    * - No configuration checks the drawn core or puts its extracted netlist
        into the lane and port benches, so a layout with 60 fF more on A than
        on B, or an LVS mismatch, would pass every row on the schematic.

@@ -4,7 +4,7 @@
 
 ## Results
 
-The figures are from `benches/coupling.sp` with rx_amp and both slicers as load. The corner is the highest of three drives: A+ alone, the far-end case and the launch case.
+The figures are from `signoff sim signoff/sawdex.toml rxamp coupling --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, on the schematic, with rx_amp and both slicers as load. The corner is the highest of three drives: A+ alone, the far-end case and the launch case.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
