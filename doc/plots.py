@@ -41,7 +41,7 @@ def eye_plot():
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("slicer input (mV)")
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/eye_tt.png", dpi=90)
+    figure.savefig(ROOT / "doc/eye_tt.png", dpi=60)
     print("wrote doc/eye_tt.png", flush=True)
 
 
