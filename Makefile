@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup pattern test pytest signoff coil lane line plots clean
+.PHONY: all setup pattern test pytest signoff coil crossings lane line plots clean
 
 all: pattern
 
@@ -56,6 +56,10 @@ signoff:
 	done
 
 test: pytest coil signoff
+
+# run the block benches and the lane at the crossings of the ranges, outside CI
+crossings: setup
+	signoff sim benches/crossings.toml tx rxamp coupling slicer port lane --samples 0
 
 # redraw the datasheet plots from fresh lane and port runs at tt
 plots: setup

@@ -120,6 +120,6 @@ The coil rows at the corners are refused by `signoff run`, because the passive c
 - The receive amplifier's output offset is 8.88 mV sigma against the plan's 8 mV, and its bandwidth with the final slicers is 5.4 GHz against the plan's 7 GHz.
 - The slicer does not resolve a 20 mV toggle within the 100 ps hold at ss_hot, because its tail sits in triode at the receive common mode.
 - The far-end reflection at ff_cold is 0.22, over the plan's budget of 0.2.
-- The blocks' shortest benches have not been run at the crossings of the ranges outside CI.
+- At the crossings of the ranges (`make crossings`), the launch reaches 516 mVppd and the receive gain leaves 1.7 to 2.3, because every tail follows a fixed reference current while the resistors spread. The lane still makes no error there.
 
 Each open item is a row of `signoff/pending`. The design failures met so far are kept in `doc/notes/`, and the plan's review in `doc/design_review.rst`.
