@@ -109,12 +109,11 @@ def simulate(name, text, folder, stop):
     if done.returncode or bad:
         raise RuntimeError(f"{name}: ngspice failed: {(bad or [f'exit {done.returncode}'])[0]}")
     print(f"{name}: ngspice took {time.monotonic() - began:.0f} s", flush=True)
-    names = [re.sub(r"[()]", "_", vector).strip("_") for vector in SAVED]
     record = wrdata.read(folder / "lane.dat", ["time", *SAVED])
     if record["time"][-1] < stop * 0.999:
         raise RuntimeError(f"{name}: the transient stopped at {record['time'][-1]:.4e} s of {stop:.4e} s")
     (folder / "lane.dat").rename(folder / f"{name}.dat")
-    return record, names
+    return record
 
 
 def main():
@@ -132,7 +131,7 @@ def main():
     # find each end's eye centre with the clocks at an arbitrary phase
     print(f"pass 1: {len(bits)} bits at {args.rate / 1e9:g} Gb/s, eye search", flush=True)
     text, start = deck(bits, period, stop, {"near": 0.0, "far": 0.0}, vdd)
-    record, _ = simulate("eye_pass", text, folder, stop)
+    record = simulate("eye_pass", text, folder, stop)
     time_axis = record["time"]
     eyes = {}
     for end in ENDS:
@@ -151,10 +150,11 @@ def main():
     print(f"start_offset_mv = {max(offsets) * 1e3:.2f}")
 
     # clock the slicers at the eye centres and count every bit
-    print("pass 2: slicers clocked at the eye centres", flush=True)
+    # Placing the clocks from the first pass stands in for the clock recovery that the lane does not have.
+    print("pass 2: slicers clocked at the eye centres found in pass 1, in place of clock recovery", flush=True)
     falls = {end: eyes[end].first_sample for end in ENDS}
     text, start = deck(bits, period, stop, falls, vdd)
-    record, _ = simulate("error_pass", text, folder, stop)
+    record = simulate("error_pass", text, folder, stop)
     time_axis = record["time"]
     total = 0
     for end in ENDS:
