@@ -39,6 +39,11 @@ def pattern():
     return [int(bit) for bit in bits[0]]
 
 
+def received_bits(bits):
+    """What each end receives: the near end the far end's rotated pattern, the far end the pattern."""
+    return {"near": bits[FAR_AHEAD:] + bits[:FAR_AHEAD], "far": bits}
+
+
 def data_source(name, node, bits, start, period, vdd, invert):
     """A PWL source at the mean level until start, then the bits with real edges."""
     high, low = vdd, vdd - DATA_SWING
@@ -67,7 +72,7 @@ def clock_source(name, node, first_fall, half, vdd, invert):
 
 def deck(bits, period, stop, falls, vdd):
     """The lane transient: both ends, the line, sources and what is saved."""
-    far_bits = bits[FAR_AHEAD:] + bits[:FAR_AHEAD]
+    far_bits = received_bits(bits)["near"]
     start = LEAD_BITS * period
     text = [f"* lane at {1 / period / 1e9:g} Gb/s",
             f".include {os.environ['SIGNOFF_HEADER']}",
@@ -124,8 +129,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1 / args.rate
     bits = pattern()
-    far_bits = bits[FAR_AHEAD:] + bits[:FAR_AHEAD]
-    received = {"near": far_bits, "far": bits}
+    received = received_bits(bits)
     stop = (LEAD_BITS + len(bits) + TAIL_BITS) * period
 
     # find each end's eye centre with the clocks at an arbitrary phase

@@ -92,7 +92,7 @@ let cross1 = vecmin(time + late * ((time lt edge1) + (out gt fall)))
 let cross2 = vecmin(time + late * ((time lt edge2) + (out lt rise)))
 let cross3 = vecmin(time + late * ((time lt edge3) + (out gt fall)))
 let cross4 = vecmin(time + late * ((time lt edge4) + (out lt rise)))
-let delays = 1e12 * vector(4)
+let delays = vector(4)
 let delays[0] = 1e12 * (cross1 - edge1)
 let delays[1] = 1e12 * (cross2 - edge2)
 let delays[2] = 1e12 * (cross3 - edge3)

@@ -12,7 +12,7 @@ xmpren pp txn pretail vss sg13_lv_nmos w=64u l=0.13u ng=16
 * predriver tail, about 8 mA from vbn
 xmpretail pretail vbn vss vss sg13_lv_nmos w=900u l=0.5u ng=90
 
-* output pair, 7 mA at 60 uA per um for a gate-source voltage near 0.7 V
+* output pair, 7 mA a side at 35 uA per um, wide so that the tail stays above 0.18 V at ss_hot
 xmoutp nn pp outtail vss sg13_lv_nmos w=200u l=0.13u ng=40
 xmoutn np pn outtail vss sg13_lv_nmos w=200u l=0.13u ng=40
 * output tail, about 14 mA from vbn

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
+import port_post  # noqa: E402
 from sawdex import eye, isolation, wrdata  # noqa: E402
 
 LANE = ROOT / "build/signoff/sawdex.sim.lane/spec/lane/tt/error_pass.dat"
@@ -25,7 +26,7 @@ def eye_plot():
     print(f"reading {LANE.relative_to(ROOT)}", flush=True)
     record = wrdata.read(LANE, ["time", *lane.SAVED])
     bits = lane.pattern()
-    received = {"near": bits[lane.FAR_AHEAD:] + bits[:lane.FAR_AHEAD], "far": bits}
+    received = lane.received_bits(bits)
     start = lane.LEAD_BITS * PERIOD
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, end in zip(axes, lane.ENDS):
@@ -48,8 +49,7 @@ def eye_plot():
 def port_plot():
     """Echo below the launch and the two reflections against frequency."""
     print(f"reading {PORT.relative_to(ROOT)}", flush=True)
-    names = ["frequency", "launch_re", "launch_im", "echo_re", "echo_im", "gamma_re", "gamma_im", "far_re", "far_im"]
-    record = wrdata.read(PORT, names)
+    record = wrdata.read(PORT, port_post.NAMES)
     freq = record["frequency"]
     launch = record["launch_re"] + 1j * record["launch_im"]
     echo = record["echo_re"] + 1j * record["echo_im"]
