@@ -7,7 +7,7 @@ xbias vdd 0 ib vbn vcm bias
 
 * static clocks, even slicer tracking and odd slicer holding
 vclkp ck 0 {vdd}
-vclkn ckb 0 {vdd-0.6}
+vclkn ckb 0 0
 rclkp ck clkp 50
 rclkn ckb clkn 50
 

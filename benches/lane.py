@@ -19,7 +19,6 @@ EDGE = 20e-12
 CLOCK_EDGE = 25e-12
 SOURCE_OHMS = 50
 DATA_SWING = 0.3
-CLOCK_SWING = 0.6
 FAR_AHEAD = 65
 LEAD_BITS = 4
 TAIL_BITS = 12
@@ -60,8 +59,8 @@ def data_source(name, node, bits, start, period, vdd, invert):
 
 
 def clock_source(name, node, first_fall, half, vdd, invert):
-    """A half-rate trapezoid clock whose falling edge (or rising, inverted) is centred on first_fall."""
-    high, low = vdd, vdd - CLOCK_SWING
+    """A rail-to-rail half-rate trapezoid clock whose falling edge (or rising, inverted) is centred on first_fall."""
+    high, low = vdd, 0.0
     period = 2 * half
     delay = (first_fall - CLOCK_EDGE / 2) % period
     start, end = (low, high) if invert else (high, low)

@@ -10,7 +10,7 @@ ibias2 vdd ib2 100u
 ibias3 vdd ib3 100u
 ibias4 vdd ib4 100u
 vclkp ck 0 {vdd}
-vclkn ckb 0 {vdd-0.6}
+vclkn ckb 0 0
 vdata dmid 0 {vdd-0.15}
 
 * case 1, AC into the data input, far end of the line in 100 ohm

@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 ibias vdd ib 100u
 vclkp ck 0 {vdd}
-vclkn ckb 0 {vdd-0.6}
+vclkn ckb 0 0
 rclkp ck clkp 50
 rclkn ckb clkn 50
 
