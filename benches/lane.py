@@ -21,12 +21,37 @@ SOURCE_OHMS = 50
 DATA_SWING = 0.3
 FAR_AHEAD = 65
 LEAD_BITS = 4
-TAIL_BITS = 12
+GUARD_BITS = 4
 READ_AFTER = 0.85
 ENDS = ("near", "far")
 SAVED = ["v(xnear.outp)", "v(xnear.outn)", "v(xfar.outp)", "v(xfar.outn)",
          "v(near_rxep)", "v(near_rxen)", "v(near_rxop)", "v(near_rxon)",
          "v(far_rxep)", "v(far_rxen)", "v(far_rxop)", "v(far_rxon)", "i(vddnear)"]
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 325n or 0.025."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"cannot read {text!r} as a number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def line_delay():
+    """Delay of one wire of the bench line, summed over its LTRA segments from their L, C and length."""
+    text = (ROOT / "benches" / "line.sp").read_text().lower()
+    models = {}
+    for name, body in re.findall(r"^\.model\s+(\S+)\s+ltra\s+(.*)$", text, re.M):
+        values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", body))
+        models[name] = (spice_number(values["l"]) * spice_number(values["c"])) ** 0.5 * spice_number(values["len"])
+    wire = re.search(r"^\.subckt\s+line_wire\b(.*?)^\.ends", text, re.M | re.S)
+    if not wire or not models:
+        raise ValueError("benches/line.sp holds no line_wire of LTRA segments")
+    segments = [line.split()[5] for line in wire.group(1).splitlines() if line.startswith("o")]
+    if not segments or any(model not in models for model in segments):
+        raise ValueError("a segment of line_wire names no LTRA model")
+    return sum(models[model] for model in segments)
 
 
 def pattern():
@@ -129,7 +154,12 @@ def main():
     period = 1 / args.rate
     bits = pattern()
     received = received_bits(bits)
-    stop = (LEAD_BITS + len(bits) + TAIL_BITS) * period
+
+    # size the record for the line's delay, the receive chain and the eye search
+    delay = line_delay()
+    tail_bits = int(np.ceil(delay / period)) + GUARD_BITS
+    stop = (LEAD_BITS + len(bits) + tail_bits) * period
+    print(f"line delay {delay * 1e12:.0f} ps, record of {LEAD_BITS + len(bits) + tail_bits} bits", flush=True)
 
     # find each end's eye centre with the clocks at an arbitrary phase
     print(f"pass 1: {len(bits)} bits at {args.rate / 1e9:g} Gb/s, eye search", flush=True)
@@ -143,15 +173,6 @@ def main():
         print(f"{end} end: eye {eyes[end].height * 1e3:.1f} mV, {eyes[end].width:.3f} UI, "
               f"first bit centred at {eyes[end].first_sample * 1e12:.1f} ps", flush=True)
 
-    # report the start from the operating point
-    offsets = []
-    for end in ENDS:
-        volts = record[f"v(x{end}.outp)"] - record[f"v(x{end}.outn)"]
-        offset = baseline.start_offset(time_axis, volts, eyes[end].sample_times(len(bits)), received[end], period)
-        print(f"{end} end: {offset * 1e3:+.2f} mV from the settled level before the first far-end bit", flush=True)
-        offsets.append(abs(offset))
-    print(f"start_offset_mv = {max(offsets) * 1e3:.2f}")
-
     # clock the slicers at the eye centres and count every bit
     # Placing the clocks from the first pass stands in for the clock recovery that the lane does not have.
     print("pass 2: slicers clocked at the eye centres found in pass 1, in place of clock recovery", flush=True)
@@ -159,6 +180,19 @@ def main():
     text, start = deck(bits, period, stop, falls, vdd)
     record = simulate("error_pass", text, folder, stop)
     time_axis = record["time"]
+
+    # measure the eyes and the start in the pass whose errors are counted
+    final = {}
+    offsets = []
+    for end in ENDS:
+        volts = record[f"v(x{end}.outp)"] - record[f"v(x{end}.outn)"]
+        final[end] = eye.measure(time_axis, volts, period, start, received[end])
+        offset = baseline.start_offset(time_axis, volts, final[end].sample_times(len(bits)), received[end], period)
+        offsets.append(abs(offset))
+        print(f"{end} end: eye {final[end].height * 1e3:.1f} mV, {final[end].width:.3f} UI; "
+              f"{offset * 1e3:+.2f} mV from the settled level before the first far-end bit", flush=True)
+
+    # count every bit at the clocks placed in pass 1
     total = 0
     for end in ENDS:
         centres = eyes[end].sample_times(len(bits))
@@ -180,8 +214,9 @@ def main():
     power = vdd * charge / (times[-1] - times[0])
 
     print(f"errors = {total}")
-    print(f"eye_height_mv = {min(e.height for e in eyes.values()) * 1e3:.2f}")
-    print(f"eye_width_ui = {min(e.width for e in eyes.values()):.4f}")
+    print(f"eye_height_mv = {min(e.height for e in final.values()) * 1e3:.2f}")
+    print(f"eye_width_ui = {min(e.width for e in final.values()):.4f}")
+    print(f"start_offset_mv = {max(offsets) * 1e3:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
 
 

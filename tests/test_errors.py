@@ -69,3 +69,18 @@ def test_not_finite():
     volts[40] = np.inf
     with pytest.raises(ValueError, match="not finite"):
         errors.count(time, volts, centres, BITS)
+
+
+@pytest.mark.parametrize("column", ["time", "volts", "centres", "bits"])
+def test_column_arrays_refused(column):
+    # A (n, 1) array broadcasts against a flat one and would count n * n comparisons.
+    arrays = dict(zip(["time", "volts", "centres"], waveform(BITS)), bits=BITS)
+    arrays[column] = arrays[column].reshape(-1, 1)
+    with pytest.raises(ValueError, match="one-dimensional"):
+        errors.count(arrays["time"], arrays["volts"], arrays["centres"], arrays["bits"])
+
+
+def test_all_column_arrays_refused():
+    time, volts, centres = waveform(BITS)
+    with pytest.raises(ValueError, match="one-dimensional"):
+        errors.count(time.reshape(-1, 1), volts.reshape(-1, 1), centres.reshape(-1, 1), BITS.reshape(-1, 1))

@@ -114,3 +114,23 @@ def test_bad_waveform(bad):
         volts = volts[:-1]
     with pytest.raises(ValueError):
         eye.measure(time, volts, PERIOD, START, BITS)
+
+
+def test_record_cut_after_the_last_bit():
+    # The bits arrive half a UI late and the record ends 0.2 UI after the last bit's
+    # slot, so the open span of an ideal eye is cut off by the end of the search and
+    # would read 0.6 UI for 1.0.
+    time, volts = nrz(BITS, plain_levels(BITS, 0.2), 20e-12, PERIOD / 2)
+    end = START + (len(BITS) + 0.2) * PERIOD
+    keep = time < end
+    time = np.append(time[keep], end)
+    volts = np.append(volts[keep], np.interp(end, time[:-1], volts[keep]))
+    with pytest.raises(ValueError, match="end of the record"):
+        eye.measure(time, volts, PERIOD, START, BITS)
+
+
+def test_record_with_room_after_the_last_bit():
+    time, volts = nrz(BITS, plain_levels(BITS, 0.2), 20e-12, 0.0)
+    result = eye.measure(time, volts, PERIOD, START, BITS)
+    assert result.width == pytest.approx(1.0, abs=0.005)
+    assert result.height == pytest.approx(0.4, abs=1e-9)

@@ -59,9 +59,9 @@ def test_return_loss_complex():
     assert isolation.return_loss_db(FREQ, reflection, 5e9) == pytest.approx(-20, abs=1e-9)
 
 
-@pytest.mark.parametrize("low, high", [(7e9, 9e9), (1.1e9, 1.9e9)])
-def test_empty_band(low, high):
-    with pytest.raises(ValueError, match="no point"):
+@pytest.mark.parametrize("low, high, message", [(7e9, 9e9, "does not reach"), (1.1e9, 1.9e9, "no point")])
+def test_empty_band(low, high, message):
+    with pytest.raises(ValueError, match=message):
         isolation.echo_rejection_db(FREQ, np.ones(FREQ.size), np.ones(FREQ.size), low, high)
 
 
@@ -91,3 +91,25 @@ def test_not_finite_input():
 def test_length_mismatch():
     with pytest.raises(ValueError, match="points"):
         isolation.echo_rejection_db(FREQ, np.ones(3), np.ones(FREQ.size), 1e9, 5e9)
+
+
+@pytest.mark.parametrize("low, high", [(1e9, 8e9), (0.2e9, 5e9)])
+def test_echo_sweep_short_of_a_band_edge(low, high):
+    # A sweep that stops inside the band would judge only part of it.
+    print(f"checking a sweep of {FREQ[0]:g} to {FREQ[-1]:g} Hz against a band of {low:g} to {high:g} Hz")
+    with pytest.raises(ValueError, match="does not reach"):
+        isolation.echo_rejection_db(FREQ, np.full(FREQ.size, 0.1), np.ones(FREQ.size), low, high)
+
+
+def test_echo_sweep_ending_inside_the_band():
+    # The echo rises to 3 GHz and the sweep stops there, so the worst of 1 to 5 GHz is unseen.
+    freq = np.array([1e9, 2e9, 3e9])
+    echo = np.array([0.01, 0.02, 0.024])
+    with pytest.raises(ValueError, match="does not reach"):
+        isolation.echo_rejection_db(freq, echo, np.ones(freq.size), 1e9, 5e9)
+
+
+def test_return_loss_sweep_ending_inside_the_band():
+    freq = np.array([0.1e9, 1e9, 3e9])
+    with pytest.raises(ValueError, match="does not reach"):
+        isolation.return_loss_db(freq, np.full(freq.size, 0.1), 5e9)

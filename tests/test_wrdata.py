@@ -75,3 +75,15 @@ def test_empty_record(tmp_path):
 def test_empty_file(tmp_path):
     with pytest.raises(ValueError, match="no header"):
         wrdata.read(write(tmp_path, ""), ["time"])
+
+
+def test_last_line_cut_inside_a_number(tmp_path):
+    # The writer was stopped inside the last number: 2.5e-12 reads as 2.5e-1.
+    text = TRANSIENT + " 3.00000000e-12  1.00000000e-01  2.5e-1"
+    with pytest.raises(ValueError, match="newline"):
+        wrdata.read(write(tmp_path, text), ["time"])
+
+
+def test_last_line_without_newline(tmp_path):
+    with pytest.raises(ValueError, match="newline"):
+        wrdata.read(write(tmp_path, TRANSIENT.rstrip("\n")), ["time"])

@@ -18,6 +18,8 @@ def count(time, volts, sample_times, bits):
     bits = np.asarray(bits)
 
     # check the record and the request
+    if any(array.ndim != 1 for array in (time, volts, sample_times, bits)):
+        raise ValueError("the waveform, the sample times and the bits must each be one-dimensional")
     if time.size == 0 or time.shape != volts.shape:
         raise ValueError("the waveform is empty or its time and voltage differ in length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):

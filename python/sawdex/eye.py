@@ -57,8 +57,7 @@ def _run_edge(latency, margin, best, direction):
         index += direction
     outside = index + direction
     if not 0 <= outside < margin.size:
-        # The open span reaches the end of the search, so the width is a lower bound.
-        return latency[index]
+        raise ValueError("the open span of the eye reaches the end of the record, so its width is unknown")
     fraction = margin[index] / (margin[index] - margin[outside])
     return latency[index] + fraction * (latency[outside] - latency[index])
 

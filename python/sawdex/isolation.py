@@ -27,7 +27,10 @@ def _magnitudes(freq, **arrays):
 
 
 def _band(freq, low, high):
-    """Return the mask of the points from low to high Hz."""
+    """Return the mask of the points from low to high Hz, refusing a sweep that stops inside the band."""
+    if (np.isfinite(low) and freq.min() > low * (1 + EDGE)) or freq.max() < high * (1 - EDGE):
+        raise ValueError(f"the sweep from {freq.min():g} to {freq.max():g} Hz does not reach the band edges "
+                         f"{low:g} and {high:g} Hz")
     inside = (freq >= low * (1 - EDGE)) & (freq <= high * (1 + EDGE))
     if not np.any(inside):
         raise ValueError(f"no point from {low:g} to {high:g} Hz")

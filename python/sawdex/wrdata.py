@@ -29,9 +29,12 @@ def read(path, names):
     path = pathlib.Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
+    text = path.read_text()
+    lines = text.splitlines()
     if not lines or not lines[0].split():
         raise ValueError(f"{path}: no header line")
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: the last line ends without a newline, so the writer may have stopped inside it")
 
     # map the header onto columns
     columns, width = _columns(lines[0])
