@@ -5,31 +5,40 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup pattern test pytest signoff crossings lane line plots clean
+.PHONY: all setup pattern layout rules test pytest signoff crossings lane line plots clean
 
-all: pattern
+all: pattern layout
 
-# install the Python packages that the benches and tests import
+# install the Python packages that the benches, the layout and the tests import
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 
 # regenerate the lane pattern beside its script
 pattern:
 	python3 tests/cases/make_pattern.py
 
 # run the lane at typical and print its errors and eyes
-lane: setup
+lane: layout
 	signoff sim signoff/sawdex.toml lane --corner tt
 
 # check the bench line's loss and match
 line:
 	cd benches && ngspice -b line_ac.sp | grep -E "_db "
 
+# draw txcore from the kit's PCells, one PCell load at a time in its own temporary folder
+layout: setup
+	mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp python3 layout/txcore.py build/gds/txcore.gds
+
+# measure LU.b and the wide-metal spacing on txcore with the project's own script
+rules: layout
+	python3 python/sawdex/rules.py build/gds/txcore.gds txcore
+
 pytest: setup
 	python3 -m pytest -q
 
 # run every sign-off configuration whole, and fail unless each verdict is PASS or OPEN
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -39,18 +48,19 @@ signoff:
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; exit 1;; esac; \
 	done
 
-test: pytest signoff
+test: pytest rules signoff
 
 # run the block benches and the lane at the crossings of the ranges, outside CI
-crossings: setup
+crossings: layout
 	signoff sim benches/crossings.toml tx rxamp coupling slicer port lane --samples 0
 
 # redraw the datasheet plots from fresh lane and port runs at tt
-plots: setup
+plots: layout
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/sawdex.toml lane --corner tt
 	signoff sim signoff/sawdex.toml port --corner tt
 	python3 doc/plots.py
+	python3 layout/picture.py build/gds/txcore.gds doc/txcore_layout.png
 
 clean:
 	rm -rf build

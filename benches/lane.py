@@ -101,7 +101,6 @@ def deck(bits, period, stop, falls, vdd):
     text = [f"* lane at {1 / period / 1e9:g} Gb/s",
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {ROOT}/cells/txcore.sp",
             f".include {ROOT}/cells/sawdex_end.sp",
             f".include {ROOT}/benches/line.sp"]
     for end, sent in zip(ENDS, (bits, far_bits)):

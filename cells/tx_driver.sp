@@ -23,8 +23,4 @@ xrtp vdd np vss rppd w=16u l=2.8u
 xrtn vdd nn vss rppd w=16u l=2.8u
 
 * estimated wiring
-cwirepp pp vss 10f
-cwirepn pn vss 10f
-cwirenp np vss 30f
-cwirenn nn vss 30f
 .ends tx_driver
