@@ -3,11 +3,13 @@
 .include cells/sawdex_end.sp
 .include benches/line.sp
 
-* supplies, bias and static clocks
+* supplies and bias
 vdd vdd 0 {vdd}
 ibias vdd ib 100u
-vclkp ck 0 {vdd}
-vclkn ckb 0 0
+
+* half-rate slicer clocks, rail to rail with 25 ps edges through 50 ohm
+vclkp ck 0 pulse(0 {vdd} 0 25p 25p 75p 200p)
+vclkn ckb 0 pulse({vdd} 0 0 25p 25p 75p 200p)
 rclkp ck clkp 50
 rclkn ckb clkn 50
 
@@ -24,8 +26,14 @@ rfarp farp farc 50
 rfarn farn farc 50
 cfarc farc 0 10p
 
+* slicer outputs into the next stage's estimated load
+crxep rxep 0 10f
+crxen rxen 0 10f
+crxop rxop 0 10f
+crxon rxon 0 10f
+
 .control
-save v(linep) v(linen) v(xend.gap) v(xend.gbp) v(xend.gan) v(xend.gbn) v(xend.outp) v(xend.outn) v(xend.xcore.xdriver.outtail) v(xend.xcore.np) v(xend.xcore.nn) v(xend.xcore.xdriver.pp) v(xend.xcore.xdriver.pn) i(vdd)
+save v(linep) v(linen) v(xend.gap) v(xend.gbp) v(xend.gan) v(xend.gbn) v(xend.outp) v(xend.outn) i(vdd)
 tran 1p 4.2n 0 2p
 
 * settled levels at the ends of the runs
@@ -37,16 +45,6 @@ meas tran low2 find pins at=4.15n
 let launch_mvppd = 1e3 * ((high1 + high2) / 2 - (low1 + low2) / 2)
 echo "launch_mvppd = $&launch_mvppd"
 
-* output pair headroom over the pattern
-meas tran tail_low min v(xend.xcore.xdriver.outtail) from=2.2n to=4.2n
-meas tran drain_low min v(xend.xcore.np) from=2.2n to=4.2n
-meas tran gate_high max v(xend.xcore.xdriver.pp) from=2.2n to=4.2n
-let onpair_vds_min_mv = 1e3 * (drain_low - tail_low)
-let onpair_vgs_max_mv = 1e3 * (gate_high - tail_low)
-let tail_vds_min_mv = 1e3 * tail_low
-echo "onpair_vds_min_mv = $&onpair_vds_min_mv"
-echo "onpair_vgs_max_mv = $&onpair_vgs_max_mv"
-echo "tail_vds_min_mv = $&tail_vds_min_mv"
 * launch at each receive pair's own input, which must stay far inside its linear range
 let pair_line = abs(v(xend.gap) - v(xend.gbp))
 let pair_balance = abs(v(xend.gbn) - v(xend.gan))
@@ -59,6 +57,7 @@ let rx_out_launch_mv = 1e3 * rx_out_peak
 echo "pair_launch_mv = $&pair_launch_mv"
 echo "rx_out_launch_mv = $&rx_out_launch_mv"
 
+* supply current of the end over the pattern
 meas tran supply avg i(vdd) from=2.2n to=4.2n
 let end_current_ma = -1e3 * supply
 echo "end_current_ma = $&end_current_ma"

@@ -1,26 +1,34 @@
 * CML transmit driver
 .subckt tx_driver vdd vss txp txn np nn vbn
 
-* predriver level shift, 8 mA x 7 ohm holds the output pair's gate high level 60 mV under VDD
-xrshift vdd pretop vss rppd w=40u l=0.5u
-* predriver loads, 40 ohm for 0.32 V of swing and about 20 ps into the output pair's gates
-xrprep pretop pp vss rppd w=10u l=1.3u
-xrpren pretop pn vss rppd w=10u l=1.3u
-* predriver pair, 4 mA at 60 uA per um keeps its tail above 0.2 V at 1.08 V
-xmprep pn txp pretail vss sg13_lv_nmos w=64u l=0.13u ng=16
-xmpren pp txn pretail vss sg13_lv_nmos w=64u l=0.13u ng=16
-* predriver tail, about 8 mA from vbn
-xmpretail pretail vbn vss vss sg13_lv_nmos w=900u l=0.5u ng=90
+* predriver loads, 72 ohm for about 0.44 V of swing
+* The swing keeps the off output device under 0.4% of the tail at 100 C with bcs
+* resistors. The loads go straight to vdd, because a level shift takes the headroom
+* that the output tail needs at 1.08 V.
+xrprep vdd pp vss rppd w=10u l=2.5u
+xrpren vdd pn vss rppd w=10u l=2.5u
 
-* output pair, 7 mA a side at 35 uA per um, wide so that the tail stays above 0.18 V at ss_hot
-xmoutp nn pp outtail vss sg13_lv_nmos w=200u l=0.13u ng=40
-xmoutn np pn outtail vss sg13_lv_nmos w=200u l=0.13u ng=40
-* output tail, about 14 mA from vbn
-xmouttail outtail vbn vss vss sg13_lv_nmos w=1400u l=0.5u ng=140
+* predriver pair, wide enough that the off side leaks little and the gate high stays near vdd
+xmprep pn txp pretail vss sg13_lv_nmos w=100u l=0.13u ng=20
+xmpren pp txn pretail vss sg13_lv_nmos w=100u l=0.13u ng=20
 
-* back-termination, 50 ohm a side
-xrtp vdd np vss rppd w=16u l=2.8u
-xrtn vdd nn vss rppd w=16u l=2.8u
+* predriver tail, 7 mA from vbn
+xmpretail pretail vbn vss vss sg13_lv_nmos w=700u l=0.5u ng=70
+
+* output pair, 5 um fingers as in the predriver
+* Width sets the output tail's headroom at ss_hot. Minimum length keeps the highest
+* threshold, which holds the on device in saturation at ff with N low.
+xmoutp nn pp outtail vss sg13_lv_nmos w=360u l=0.13u ng=72
+xmoutn np pn outtail vss sg13_lv_nmos w=360u l=0.13u ng=72
+
+* output tail, 11.8 mA from vbn for 400 mVppd at tt
+xmouttail outtail vbn vss vss sg13_lv_nmos w=1180u l=0.5u ng=118
+
+* back-termination, 63 ohm a side
+* Above 50 ohm to lift the low-frequency impedance of the silent end, which the
+* ratio arms pull under 50 ohm. Higher values raise the reflection near 5 GHz at ss.
+xrtp vdd np vss rppd w=16u l=3.6u
+xrtn vdd nn vss rppd w=16u l=3.6u
 
 * estimated wiring
 cwirepp pp vss 10f
