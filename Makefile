@@ -11,7 +11,7 @@ all: pattern layout
 
 # install the Python packages that the benches, the layout and the tests import
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check numpy pytest klayout
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest klayout
 
 # regenerate the lane pattern beside its script
 pattern:
@@ -56,7 +56,7 @@ crossings: layout
 
 # redraw the datasheet plots from fresh lane and port runs at tt
 plots: layout
-	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	signoff sim signoff/sawdex.toml lane --corner tt
 	signoff sim signoff/sawdex.toml port --corner tt
 	python3 doc/plots.py

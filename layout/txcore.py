@@ -112,6 +112,7 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.variants = {}
         self.buses = []
+        self.ties = []
         self.trunk_x = {}
 
     def layer(self, spec):
@@ -205,8 +206,9 @@ def mos_row(drawing, rows, units, width, length, fingers, gate_nets, x_right_pad
     y_device = snap(rows.y + 0.4)
     x = rows.x0
     geometry = []
-    for unit in units:
-        strips, (left, right), x_next = mos_unit(drawing, x, y_device, width, length, fingers)
+    counts = fingers if isinstance(fingers, list) else [fingers] * len(units)
+    for unit, count in zip(units, counts):
+        strips, (left, right), x_next = mos_unit(drawing, x, y_device, width, length, count)
         geometry.append((unit, strips, left, right))
         x = x_next + UNIT_GAP
     x_right = x + x_right_pad
@@ -269,17 +271,23 @@ def finish(drawing):
                 drawing.via2(left + 0.2 + 0.095 + c * 0.5, y + (r - (rows - 1) / 2) * 0.41)
 
 
-def tie_row(drawing, rows, x_right):
-    """Lay a ptap1 strip tied to vss, which keeps every N+ area within reach of LU.b."""
+def tie_row(drawing, rows):
+    """Keep room for a ptap1 strip tied to vss, drawn once the widest row is known."""
     y = snap(rows.y + 0.4)
-    length = snap(x_right - rows.x0)
-    drawing.place("ptap1", {"w": f"{length:g}u", "l": "1u"}, rows.x0, y)
-    drawing.bus("vss", y + 0.5, x_right)
-    x = rows.x0 + 0.5
-    while x < rows.x0 + length - 0.5:
-        drawing.via1(x, y + 0.5)
-        x += 1.0
+    drawing.ties.append(y)
     rows.y = y + 1.0
+
+
+def draw_ties(drawing, x0, x_right):
+    """Lay every ptap1 strip across the widest row, which keeps each N+ area within reach of LU.b."""
+    length = snap(x_right - x0)
+    for y in drawing.ties:
+        drawing.place("ptap1", {"w": f"{length:g}u", "l": "1u"}, x0, y)
+        drawing.bus("vss", y + 0.5, x_right)
+        x = x0 + 0.5
+        while x < x0 + length - 0.5:
+            drawing.via1(x, y + 0.5)
+            x += 1.0
 
 
 def terminal_drop(drawing, x1, x2, y_strip, y_via2, y_bus):
@@ -361,36 +369,49 @@ def cap_row(drawing, rows, caps, x_right_pad=2.0):
     return x_right
 
 
-def split(fingers):
-    """Choose the fingers of one unit of a large single device."""
-    for unit in (10, 8, 6, 4, 2):
-        if fingers % unit == 0:
-            return unit
-    raise SystemExit(f"txcore: {fingers} fingers do not split into even units")
+def split(fingers, unit=10):
+    """Cut a large single device into units of ten fingers and one remainder."""
+    units = [unit] * (fingers // unit)
+    if fingers % unit:
+        units.append(fingers % unit)
+    return units
 
 
-def pair_units(devices, first, second):
-    """Order two matched devices' two-finger units as ABBA with a dummy at each end."""
+def pair_rows(devices, first, second, width_limit):
+    """Order two matched devices' two-finger units as ABBA rows, each row mirrored from the last.
+
+    Each row ends in a dummy on both sides and holds as many A units as B units, and
+    the second row starts with B, so the pair shares one centroid in both directions.
+    """
     nets_a, _, params = devices[first]
     nets_b, _, params_b = devices[second]
     assert params == params_b, f"{first} and {second} differ in size"
     fingers = int(params["ng"])
-    assert fingers % 4 == 0, f"{first} needs a multiple of 4 fingers for ABBA units"
+    length = number(params["l"])
+    assert fingers % 2 == 0, f"{first} needs an even number of fingers"
     a = (nets_a[2], nets_a[0], nets_a[1])
     b = (nets_b[2], nets_b[0], nets_b[1])
     dummy = ("vss", "vss", "vss")
-    units = [dummy]
-    for k in range(fingers):
-        units.append(a if k % 4 in (0, 3) else b)
-    units.append(dummy)
-    return units, number(params["w"]) / fingers, number(params["l"])
+    total = fingers
+    unit_width = 0.3 + 2 * (length + 0.38) + UNIT_GAP
+    count = 1
+    while total // count * unit_width > width_limit or total % (4 * count):
+        count += 1
+        assert count <= total // 4, f"{first} does not split into balanced rows"
+    per_row = total // count
+    rows = []
+    for index in range(count):
+        first_unit, second_unit = (a, b) if index % 2 == 0 else (b, a)
+        units = [dummy] + [first_unit if k % 4 in (0, 3) else second_unit for k in range(per_row)] + [dummy]
+        rows.append(units)
+    return rows, number(params["w"]) / fingers, length
 
 
 def single_units(devices, name):
     nets, _, params = devices[name]
     fingers = int(params["ng"])
-    unit = split(fingers)
-    return [(nets[2], nets[0], nets[1])] * (fingers // unit), number(params["w"]) / fingers, number(params["l"]), unit
+    counts = split(fingers)
+    return [(nets[2], nets[0], nets[1])] * len(counts), number(params["w"]) / fingers, number(params["l"]), counts
 
 
 def rppd_size(devices, name):
@@ -409,32 +430,35 @@ def main():
     width_limit = 90.0
 
     # tails, split into rows of at most width_limit
+    widest = 0.0
     for name in ("xmouttail", "xmpretail"):
-        units, width, length, fingers = single_units(devices, name)
-        per_row = max(1, int(width_limit // (0.3 + fingers * (length + 0.38) + UNIT_GAP)))
+        units, width, length, counts = single_units(devices, name)
+        per_row = max(1, int(width_limit // (0.3 + counts[0] * (length + 0.38) + UNIT_GAP)))
         for start in range(0, len(units), per_row):
-            tie_row(drawing, rows, rows.x0 + width_limit)
-            mos_row(drawing, rows, units[start:start + per_row], width, length, fingers, [units[0][2]])
+            tie_row(drawing, rows)
+            widest = max(widest, mos_row(drawing, rows, units[start:start + per_row], width, length,
+                                         counts[start:start + per_row], [units[0][2]]))
         drawn.add(name)
-        print(f"txcore: drew {name}, {len(units)} units of {fingers} fingers")
+        print(f"txcore: drew {name}, {sum(counts)} fingers in {len(units)} units")
 
     # matched pairs, ABBA with dummies
     for first, second in (("xmoutp", "xmoutn"), ("xmprep", "xmpren")):
-        units, width, length = pair_units(devices, first, second)
-        tie_row(drawing, rows, rows.x0 + width_limit)
-        gates = []
-        for unit in units:
-            if unit[2] not in gates:
-                gates.append(unit[2])
-        mos_row(drawing, rows, units, width, length, 2, gates)
+        pair, width, length = pair_rows(devices, first, second, width_limit)
+        for units in pair:
+            tie_row(drawing, rows)
+            gates = []
+            for unit in units:
+                if unit[2] not in gates:
+                    gates.append(unit[2])
+            widest = max(widest, mos_row(drawing, rows, units, width, length, 2, gates))
         drawn.update((first, second))
-        print(f"txcore: drew {first} and {second} as {len(units) - 2} units with two dummies")
-    tie_row(drawing, rows, rows.x0 + width_limit)
+        print(f"txcore: drew {first} and {second} in {len(pair)} rows of {len(pair[0]) - 2} units between dummies")
+    tie_row(drawing, rows)
 
     # driver resistors
-    driver = [rppd_size(devices, name) for name in ("xrtp", "xrtn", "xrshift", "xrprep", "xrpren")]
-    resistor_row(drawing, rows, driver)
-    drawn.update(("xrtp", "xrtn", "xrshift", "xrprep", "xrpren"))
+    names = [name for name in ("xrtp", "xrtn", "xrshift", "xrprep", "xrpren") if name in devices]
+    widest = max(widest, resistor_row(drawing, rows, [rppd_size(devices, name) for name in names]))
+    drawn.update(names)
 
     # bridges, the two ratio arms of each interleaved in four segments with Rd and Rbal beside them
     for side in ("p", "n"):
@@ -447,7 +471,7 @@ def main():
             row.append(segment + arm_a[2:] if k % 2 == 0 else segment + arm_b[2:])
             row.append(segment + arm_b[2:] if k % 2 == 0 else segment + arm_a[2:])
         row.append(rppd_size(devices, f"xrd{side}"))
-        resistor_row(drawing, rows, row)
+        widest = max(widest, resistor_row(drawing, rows, row))
         drawn.update((f"xraa{side}", f"xrab{side}", f"xrbal{side}", f"xrd{side}"))
 
     # balance capacitors in one array with a dummy at each end
@@ -458,7 +482,8 @@ def main():
         caps.append((number(params["w"]), nets[0], nets[1]))
         drawn.add(name)
     side = caps[0][0]
-    cap_row(drawing, rows, [(side, "vss", "vss")] + caps + [(side, "vss", "vss")])
+    widest = max(widest, cap_row(drawing, rows, [(side, "vss", "vss")] + caps + [(side, "vss", "vss")]))
+    draw_ties(drawing, rows.x0, widest)
 
     missing = sorted(set(devices) - drawn)
     if missing:
