@@ -21,12 +21,13 @@ xmpretail pretail vbn vss vss sg13_lv_nmos w=700u l=0.5u ng=70
 xmoutp nn pp outtail vss sg13_lv_nmos w=360u l=0.13u ng=72
 xmoutn np pn outtail vss sg13_lv_nmos w=360u l=0.13u ng=72
 
-* output tail, 11.8 mA from vbn for 400 mVppd at tt
-xmouttail outtail vbn vss vss sg13_lv_nmos w=1180u l=0.5u ng=118
+* output tail, 12 mA from vbn for 400 mVppd at tt
+xmouttail outtail vbn vss vss sg13_lv_nmos w=1200u l=0.5u ng=120
 
-* back-termination, 63 ohm a side
+* back-termination, 60 ohm a side
 * Above 50 ohm to lift the low-frequency impedance of the silent end, which the
-* ratio arms pull under 50 ohm. Higher values raise the reflection near 5 GHz at ss.
-xrtp vdd np vss rppd w=16u l=3.6u
-xrtn vdd nn vss rppd w=16u l=3.6u
+* ratio arms pull under 50 ohm. Higher values raise the reflection near 5 GHz,
+* where the drawn core adds about 130 fF at N.
+xrtp vdd np vss rppd w=16u l=3.4u
+xrtn vdd nn vss rppd w=16u l=3.4u
 .ends tx_driver

@@ -198,11 +198,15 @@ def mos_row(drawing, rows, units, width, length, fingers, gate_nets, x_right_pad
     Every unit has an even number of fingers, sources on its outer strips, so the
     units can be mirrored freely in a common-centroid order.
     """
-    band_nets = []
+    # put the sources between the drains, so the two drains of a pair never run side by side
+    sources = []
+    drains = []
     for source, drain, _ in units:
-        for net in (source, drain):
-            if net not in band_nets:
-                band_nets.append(net)
+        if source not in sources:
+            sources.append(source)
+        if drain not in drains and drain not in sources:
+            drains.append(drain)
+    band_nets = drains[:1] + sources + drains[1:]
     y_device = snap(rows.y + 0.4)
     x = rows.x0
     geometry = []
@@ -446,10 +450,8 @@ def main():
         pair, width, length = pair_rows(devices, first, second, width_limit)
         for units in pair:
             tie_row(drawing, rows)
-            gates = []
-            for unit in units:
-                if unit[2] not in gates:
-                    gates.append(unit[2])
+            # shield the two gate buses from each other with the dummies' vss bus
+            gates = [units[1][2], "vss", units[2][2]]
             widest = max(widest, mos_row(drawing, rows, units, width, length, 2, gates))
         drawn.update((first, second))
         print(f"txcore: drew {first} and {second} in {len(pair)} rows of {len(pair[0]) - 2} units between dummies")

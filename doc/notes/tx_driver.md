@@ -10,8 +10,8 @@
 | predriver pair | 100/0.13 um, 20 fingers of 5 um | a narrower pair leaks on its off side and pulls the output gate's high level under vdd, which costs tail headroom |
 | predriver tail | 700/0.5 um, 70 fingers | 7 mA |
 | output pair | 360/0.13 um, 72 fingers of 5 um | the width sets the tail headroom at ss_hot. Minimum length has the highest threshold, which keeps the on device saturated at ff with N low |
-| output tail | 1180/0.5 um, 118 fingers | 11.8 mA, which centres the launch over the corners and the crossings |
-| back-termination | rppd 16 x 3.6 um, 63 ohm at tt | raises the impedance of a silent end at low frequency, see below |
+| output tail | 1200/0.5 um, 120 fingers | 12 mA, which centres the launch over the corners and the crossings with the 60 ohm back-termination |
+| back-termination | rppd 16 x 3.4 um, 60 ohm at tt | raises the impedance of a silent end at low frequency, see below |
 
 The predriver loads go straight to vdd. A level shift under the loads would lower the output gate's high level and take the headroom that the output tail needs at 1.08 V. The output pair and the predriver pair share one finger (5/0.13 um), and both tails use the bias finger, so the layout has two transistor fingers and two resistor sizes.
 
@@ -22,6 +22,8 @@ You can read the driver's operating points in `benches/driver.sp`. It instantiat
 `benches/tx.sp` keeps what the ports of the end show: the launch at the pins, the launch at each receive pair's input, the receive amplifier's output during the launch and the current of the end. The slicers are clocked as in the lane (rail to rail, 25 ps edges, 200 ps period, each phase through 50 ohm), so the receive figures include their kickback.
 
 ## Results
+
+The table below is the schematic design with a 63 ohm back-termination and a 118-finger output tail, before txcore was drawn. The section "On the extraction" gives what changed once the benches simulated the drawn core.
 
 The figures are from `signoff sim benches/crossings.toml driver tx port --samples 0`, on the schematic. The off share, saturation margins, swing and output resistance are the worse of the two data states. The output resistance is the same at N+ and N- by symmetry, so one side is given.
 
@@ -80,3 +82,13 @@ The output devices' own output resistance is 102 to 168 ohm against a target of 
 | longer output devices, one device at 13 mA and 0.55 V drain-source at tt | 249 ohm at 200/0.3 um, 284 ohm at 400/0.5 um, 397 ohm at 400/1 um | 4 to 34 times the gate capacitance of 200/0.13 um by the model, and a threshold 0.12 to 0.21 V lower, which takes the on device out of saturation at ff |
 | cascode of 360/0.13 um over each output device, gate on vdd | the on switch 148 to 158 mV in triode, tail headroom 50 mV at ss_hot, 2.1 to 2.7% change between data states | with N at vdd - 0.33 V there is no room for a tail, a switch and a cascode in saturation at 1.08 V, and the driver has no bias pin below vdd for a cascode gate |
 | 360/0.13 um at minimum length (kept) | 102 to 168 ohm | the change of the driver's output resistance between the data states stays at 2.9 to 4.6%, under 5%, because the off device is off |
+
+### On the extraction
+
+Once txcore was drawn, the port bench simulated its extraction, and N+ and N- each carried about 130 fF of wiring and strip capacitance against the 30 fF that the schematic had estimated. About 50 fF of it lies between the drain and source strips of the output pair itself. The far-end reflection at 5 GHz rose to -13.86 dB at ff_cold and -13.94 dB at ss_cold, over the -13.98 dB that the own row holds.
+
+1. Keeping the two drain buses of each pair apart (the source bus between them) and the two gate buses apart (the dummies' vss bus between them) gave -13.89 dB at ff_cold and -13.97 dB at ss_cold.
+2. Lowering the back-termination from 63 to 60 ohm gave -14.03 dB at ff_cold, -14.14 dB at ss_cold, -14.30 dB at ss_hot and -14.36 dB at tt. It also lowered the launch at ss with bcs resistors to 340.4 mVppd.
+3. Raising the output tail from 118 to 120 fingers brought that launch back to 345.8 mVppd, with 450.5 mVppd at ff with wcs resistors and 121 mV of tail headroom at ss_hot.
+
+The crossing with slow transistors and bcs resistors still reflects -13.78 dB. It is listed in the crossings note. These figures are from `signoff sim signoff/sawdex.toml port tx driver` and `signoff sim benches/crossings.toml tx port` on the extracted core.
