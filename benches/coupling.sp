@@ -3,11 +3,12 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 ibias vdd ib 100u
-xbias vdd 0 ib vbn vcm bias
+xbias vdd 0 ib vbn vbrx vcm bias
 
-* static clocks, even slicer tracking and odd slicer holding
-vclkp ck 0 {vdd}
-vclkn ckb 0 0
+* half-rate clocks, rail to rail with 25 ps edges through 50 ohm
+* The AC runs see the first level of each pulse, even slicer tracking and odd slicer holding.
+vclkp ck 0 pulse({vdd} 0 87.5p 25p 25p 75p 200p)
+vclkn ckb 0 pulse(0 {vdd} 87.5p 25p 25p 75p 200p)
 rclkp ck clkp 50
 rclkn ckb clkn 50
 
@@ -23,7 +24,7 @@ rsbn sbn bn 27
 
 * coupling into the amplifier and both slicers
 xcouple 0 vcm ap an bp bn gap gan gbp gbn coupling
-xamp vdd 0 vbn gap gbp gan gbn outp outn rx_amp
+xamp vdd 0 vbrx gap gbp gan gbn outp outn rx_amp
 xeven vdd 0 outp outn clkp clkn rxep rxen vbn slicer
 xodd vdd 0 outp outn clkn clkp rxop rxon vbn slicer
 crxep rxep 0 10f

@@ -4,11 +4,13 @@
 vdd vdd 0 {vdd}
 vamp vdda 0 {vdd}
 ibias vdd ib 100u
-xbias vdd 0 ib vbn vcm bias
+xbias vdd 0 ib vbn vbrx vcm bias
 
-* static clocks, even slicer tracking and odd slicer holding
-vclkp ck 0 {vdd}
-vclkn ckb 0 0
+* half-rate clocks, rail to rail with 25 ps edges through 50 ohm
+* The operating point and the AC runs see the first level of each pulse, even slicer
+* tracking and odd slicer holding. The transient sees the running clocks.
+vclkp ck 0 pulse({vdd} 0 87.5p 25p 25p 75p 200p)
+vclkn ckb 0 pulse(0 {vdd} 87.5p 25p 25p 75p 200p)
 rclkp ck clkp 50
 rclkn ckb clkn 50
 
@@ -30,7 +32,7 @@ visap gapc gap 0
 visbp gbpc gbp 0
 
 * amplifier under test
-xamp vdda 0 vbn gap gbp gan gbn outp outn rx_amp
+xamp vdda 0 vbrx gap gbp gan gbn outp outn rx_amp
 
 * both slicers as load, 10 fF estimated on each slicer output
 xeven vdd 0 outp outn clkp clkn rxep rxen vbn slicer
@@ -41,7 +43,7 @@ crxop rxop 0 10f
 crxon rxon 0 10f
 
 .control
-save v(vdd) v(outp) v(outn) v(gap) v(gbp) v(gan) v(gbn) v(xamp.tail1) v(xamp.tail2) v(xamp.midp) i(vamp) i(visap) i(visbp)
+save v(vdd) v(outp) v(outn) v(gap) v(gbp) v(gan) v(gbn) v(xamp.tail1) v(xamp.tail2) v(vcm) i(vamp) i(visap) i(visbp)
 
 * operating point
 op
@@ -51,7 +53,6 @@ let out_offset_mv = 1e3 * (v(outp) - v(outn))
 let amp_current_ma = -1e3 * i(vamp)
 let tail1_v = v(xamp.tail1)
 let tail2_v = v(xamp.tail2)
-let mid_v = v(xamp.midp)
 let gate_cm_v = v(gap)
 echo "out_cm_v = $&out_cm_v"
 echo "out_cm_drop_mv = $&out_cm_drop_mv"
@@ -59,8 +60,28 @@ echo "out_offset_mv = $&out_offset_mv"
 echo "amp_current_ma = $&amp_current_ma"
 echo "tail1_v = $&tail1_v"
 echo "tail2_v = $&tail2_v"
-echo "mid_v = $&mid_v"
 echo "gate_cm_v = $&gate_cm_v"
+let vcm_v = v(vcm)
+echo "vcm_v = $&vcm_v"
+
+* saturation margin, vds - vdsat, of every biased device
+* The start-up devices of the bias core are switches and are left out.
+let sat_min_mv = 1e3
+foreach device xamp.xm1a xamp.xm1b xamp.xm2a xamp.xm2b xamp.xmtail1 xamp.xmtail2 xbias.xmref xbias.xmfix xbias.xmrx xbias.xmrep xbias.xcore.xm1 xbias.xcore.xm2 xbias.xcore.xm2c
+  let margin = 1e3 * @n.{$device}.nsg13_lv_nmos[vsat]
+  echo "sat_{$device} = $&margin mV"
+  let sat_min_mv = sat_min_mv + (margin - sat_min_mv) * (margin lt sat_min_mv)
+end
+foreach device xbias.xcore.xm3 xbias.xcore.xm4 xbias.xmpfix xbias.xmrxg xbias.xmrxf xbias.xmvcg xbias.xmvcf
+  let margin = 1e3 * @n.{$device}.nsg13_lv_pmos[vsat]
+  echo "sat_{$device} = $&margin mV"
+  let sat_min_mv = sat_min_mv + (margin - sat_min_mv) * (margin lt sat_min_mv)
+end
+echo "sat_min_mv = $&sat_min_mv"
+let tail_ma = 1e3 * @n.xamp.xmtail1.nsg13_lv_nmos[ids]
+echo "tail_ma = $&tail_ma"
+let core_ua = 1e6 * @n.xbias.xcore.xm1.nsg13_lv_nmos[ids]
+echo "core_ua = $&core_ua"
 
 * gain from the difference of the line and balance inputs
 ac dec 50 10meg 30g

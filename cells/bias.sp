@@ -1,16 +1,65 @@
 * Bias mirror
-.subckt bias vdd vss ibias vbn vcm
+.subckt bias vdd vss ibias vbn vbrx vcm
 
 * reference diode, one 10 um finger at l 0.5 um, 10 uA per um
-* Every tail in the lane is drawn from this same finger, because a 5 um finger's
+* Every driver and slicer tail is drawn from this same finger, because a 5 um finger's
 * threshold is about 17 mV higher and would skew every mirror ratio by 12%.
 xmref ibias ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=1
-* gate line to every tail, filtered against kickback from the clocked tails
+
+* gate line to the driver and slicer tails, filtered against their kickback
 xrgate ibias vbn vss rppd w=0.5u l=5u
 xcgate vbn vss cap_cmim w=20u l=20u
 
-* receive common mode, two thirds of the supply, about 0.8 V
-xrtop vdd vcm vss rppd w=1u l=15u
-xrbot vcm vss vss rppd w=1u l=30u
+* constant-gm core
+xcore vdd vss diode diode pgate vcm bias_core
+
+* receive reference, 70% from the core and 30% from the bench current
+* A pure constant-gm current rises by half from 27 to 100 C and by a further 20% with
+* bcs rppd, more than the receive stack can carry at 1.08 V. The fixed share tempers both.
+xmfix pfix ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=1
+xmpfix pfix pfix vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+xmrxg rxref pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+xmrxf rxref pfix vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+xmvcg vcm pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+xmvcf vcm pfix vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+
+* receive tail line, four fingers of the tail
+xmrx rxref rxref vss vss sg13_lv_nmos w=40u l=0.5u ng=4
+xrrx rxref vbrx vss rppd w=0.5u l=5u
+xcrx vbrx vss cap_cmim w=20u l=20u
+
+* common-mode replica, one input finger over the tail voltage
+* vcm sits one input Vgs above the drop on rrep, so every tail keeps that drop.
+xmrep vcm vcm replica vss sg13_lv_nmos w=10u l=0.2u ng=1
+xrrep replica vss vss rppd w=1u l=5.7u
 xcvcm vcm vss cap_cmim w=30u l=30u
 .ends bias
+
+* Constant-gm core
+* The diode and gate ports are one net in bias. Opening them breaks the current loop
+* for its stability run.
+.subckt bias_core vdd vss diode gate pgate vcm
+
+* gm pair
+* At l 0.5 um the product gm1 x Rset holds within 3% over process. At the input
+* devices' l 0.2 um it moved by 9% between ss and ff.
+xm1 diode diode vss vss sg13_lv_nmos w=10u l=0.5u ng=1
+xm2 drain2 gate source vss sg13_lv_nmos w=40u l=0.5u ng=4
+xrset source vss vss rppd w=2u l=7.3u
+
+* cascode on vcm
+* It holds drain2 near the tail voltage, so the supply moves the core current by
+* about 2% instead of 6%.
+xm2c pgate vcm drain2 vss sg13_lv_nmos w=40u l=0.2u ng=4
+
+* PMOS mirror, long for a steady ratio over the supply range
+xm3 diode pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+xm4 pgate pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+
+* start-up
+* The weak pull-up holds kick high while the core is off, so mkick pulls pgate down into
+* the diode. Once the diode rises, msense pulls kick low and mkick turns off.
+xmpull kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u
+xmsense kick diode vss vss sg13_lv_nmos w=2u l=0.5u
+xmkick pgate kick diode vss sg13_lv_nmos w=1u l=0.5u
+.ends bias_core

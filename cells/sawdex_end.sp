@@ -2,7 +2,7 @@
 .subckt sawdex_end vdd vss ibias txp txn linep linen clkp clkn rxep rxen rxop rxon
 
 * bias and receive common mode
-xbias vdd vss ibias vbn vcm bias
+xbias vdd vss ibias vbn vbrx vcm bias
 
 * driver, ratio arms and balance
 xcore vdd vss vbn txp txn xap xbp xan xbn linep bp linen bn txcore
@@ -28,7 +28,7 @@ cwirebn bn vss 15f
 
 * AC coupling and receive amplifier
 xcouple vss vcm linep linen bp bn gap gan gbp gbn coupling
-xamp vdd vss vbn gap gbp gan gbn outp outn rx_amp
+xamp vdd vss vbrx gap gbp gan gbn outp outn rx_amp
 
 * half-rate slicers, even tracks on clkp high and odd on clkn high
 xeven vdd vss outp outn clkp clkn rxep rxen vbn slicer
