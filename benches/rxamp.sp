@@ -67,12 +67,12 @@ echo "vcm_v = $&vcm_v"
 * saturation margin, vds - vdsat, of every biased device
 * The start-up devices of the bias core are switches and are left out.
 let sat_min_mv = 1e3
-foreach device xamp.xm1a xamp.xm1b xamp.xm2a xamp.xm2b xamp.xmtail1 xamp.xmtail2 xbias.xmref xbias.xmfix xbias.xmrx xbias.xmrep xbias.xcore.xm1 xbias.xcore.xm2 xbias.xcore.xm2c
+foreach device xamp.xm1a xamp.xm1b xamp.xm2a xamp.xm2b xamp.xmtail1 xamp.xmtail2 xbias.xbody.xmref xbias.xbody.xmfix xbias.xbody.xmrx xbias.xbody.xmrep xbias.xbody.xm1 xbias.xbody.xm2 xbias.xbody.xm2c
   let margin = 1e3 * @n.{$device}.nsg13_lv_nmos[vsat]
   echo "sat_{$device} = $&margin mV"
   let sat_min_mv = sat_min_mv + (margin - sat_min_mv) * (margin lt sat_min_mv)
 end
-foreach device xbias.xcore.xm3 xbias.xcore.xm4 xbias.xmpfix xbias.xmrxg xbias.xmrxf xbias.xmvcg xbias.xmvcf
+foreach device xbias.xbody.xm3 xbias.xbody.xm4 xbias.xbody.xmpfix xbias.xbody.xmrxg xbias.xbody.xmrxf xbias.xbody.xmvcg xbias.xbody.xmvcf
   let margin = 1e3 * @n.{$device}.nsg13_lv_pmos[vsat]
   echo "sat_{$device} = $&margin mV"
   let sat_min_mv = sat_min_mv + (margin - sat_min_mv) * (margin lt sat_min_mv)
@@ -80,7 +80,7 @@ end
 echo "sat_min_mv = $&sat_min_mv"
 let tail_ma = 1e3 * @n.xamp.xmtail1.nsg13_lv_nmos[ids]
 echo "tail_ma = $&tail_ma"
-let core_ua = 1e6 * @n.xbias.xcore.xm1.nsg13_lv_nmos[ids]
+let core_ua = 1e6 * @n.xbias.xbody.xm1.nsg13_lv_nmos[ids]
 echo "core_ua = $&core_ua"
 
 * gain from the difference of the line and balance inputs

@@ -1,5 +1,12 @@
 * Bias mirror
 .subckt bias vdd vss ibias vbn vbrx vcm
+xbody vdd vss ibias vbn vbrx vcm diode diode bias_body
+.ends bias
+
+* Bias body
+* The diode and gate ports are one net in bias. The loop bench opens them to read the
+* gain of the constant-gm loop.
+.subckt bias_body vdd vss ibias vbn vbrx vcm diode gate
 
 * reference diode, one 10 um finger at l 0.5 um, 10 uA per um
 * Every driver and slicer tail is drawn from this same finger, because a 5 um finger's
@@ -10,18 +17,15 @@ xmref ibias ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=1
 xrgate ibias vbn vss rppd w=0.5u l=5u
 xcgate vbn vss cap_cmim w=20u l=20u
 
-* constant-gm core
-xcore vdd vss diode diode pgate vcm bias_core
-
-* receive reference, 70% from the core and 30% from the bench current
+* receive reference, 60% from the core and 40% from the bench current at tt
 * A pure constant-gm current rises by half from 27 to 100 C and by a further 20% with
 * bcs rppd, more than the receive stack can carry at 1.08 V. The fixed share tempers both.
 xmfix pfix ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=1
 xmpfix pfix pfix vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 xmrxg rxref pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=8
-xmrxf rxref pfix vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+xmrxf rxref pfix vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 xmvcg vcm pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=8
-xmvcf vcm pfix vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+xmvcf vcm pfix vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * receive tail line, four fingers of the tail
 xmrx rxref rxref vss vss sg13_lv_nmos w=40u l=0.5u ng=4
@@ -33,19 +37,13 @@ xcrx vbrx vss cap_cmim w=20u l=20u
 xmrep vcm vcm replica vss sg13_lv_nmos w=10u l=0.2u ng=1
 xrrep replica vss vss rppd w=1u l=5.7u
 xcvcm vcm vss cap_cmim w=30u l=30u
-.ends bias
 
-* Constant-gm core
-* The diode and gate ports are one net in bias. Opening them breaks the current loop
-* for its stability run.
-.subckt bias_core vdd vss diode gate pgate vcm
-
-* gm pair
+* constant-gm pair
 * At l 0.5 um the product gm1 x Rset holds within 3% over process. At the input
 * devices' l 0.2 um it moved by 9% between ss and ff.
 xm1 diode diode vss vss sg13_lv_nmos w=10u l=0.5u ng=1
 xm2 drain2 gate source vss sg13_lv_nmos w=40u l=0.5u ng=4
-xrset source vss vss rppd w=2u l=7.3u
+xrset source vss vss rppd w=2u l=8.2u
 
 * cascode on vcm
 * It holds drain2 near the tail voltage, so the supply moves the core current by
@@ -62,4 +60,4 @@ xm4 pgate pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 xmpull kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u
 xmsense kick diode vss vss sg13_lv_nmos w=2u l=0.5u
 xmkick pgate kick diode vss sg13_lv_nmos w=1u l=0.5u
-.ends bias_core
+.ends bias_body

@@ -4,8 +4,8 @@
 * shared loads, about 205 ohm
 * The inputs' gds at l 0.2 um takes about a fifth of the gain, so the drop is near
 * 0.4 V at tt rather than 0.3 V.
-xrloadp vdd outp vss rppd w=8u l=6.2u
-xrloadn vdd outn vss rppd w=8u l=6.2u
+xrloadp vdd outp vss rppd w=8u l=6.3u
+xrloadn vdd outn vss rppd w=8u l=6.3u
 
 * plus-wire pair, A+ against B+
 * 20 um2 a device holds the output offset sigma near 5 mV.

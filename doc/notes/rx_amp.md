@@ -1,63 +1,60 @@
 # Receive amplifier
 
-`rx_amp` in `cells/rx_amp.sp` has two NMOS input pairs on shared rppd loads. The line pair takes A+ against B+ and the balance pair takes B- against A-, so the launch is common mode at each pair and the far-end signal gives an output of gain x ((gap - gan) - (gbp - gbn)). One cascode per output side, with its gate on vdd, carries the current of both pairs into the load.
+`rx_amp` in `cells/rx_amp.sp` has two NMOS input pairs on shared rppd loads, with no cascode. The line pair takes A+ against B+ and the balance pair takes B- against A-, so the launch is common mode at each pair and the far-end signal gives an output of gain x ((gap - gan) - (gbp - gbn)). The tails come from `vbrx`, which the bias cell derives from a constant-gm core, and the gates sit on `vcm`, which is one input Vgs above the tail voltage (see the bias notes).
 
 ## Sizes
 
 | Device | Size | Reason |
 |---|---|---|
-| loads | rppd 6 x 4.45 um, about 200 ohm | 2.1 mA a side puts the output near vdd - 0.43 V |
-| cascodes | 34/0.13 um, 8 fingers, gate on vdd | keep the input drains off the slicer node. Wider ones raise mid but lower the bandwidth |
-| input pairs | 80/0.13 um, 8 fingers of 10 um | wide fingers lower the threshold for tail headroom. 10.4 um2 a device for offset |
-| tails | 200/0.5 um, 20 fingers | 20 times the 10/0.5 um bias reference, about 2 mA each |
+| loads | rppd 8 x 6.2 um, about 205 ohm | about 0.4 V of drop at tt for a gain near 1.95 |
+| input pairs | 100/0.2 um, 10 fingers | 20 um2 a device for about 5 mV of output offset sigma. The higher gm/Id of the wider device buys the gain at ff_hot_low |
+| tails | 640/0.5 um, 64 fingers | 16 times the receive reference. The low current density keeps the tail's saturation voltage near 0.15 V |
+
+The stack at 1.08 V is the load drop (0.40 V at tt, up to 0.55 V at ff_hot_low), the input device and the tail (0.19 to 0.26 V).
 
 ## Results
 
-The figures are from `signoff sim signoff/sawdex.toml rxamp coupling --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, on the schematic, with both final slicers as load.
+The figures are from `signoff sim signoff/sawdex.toml rxamp --corner tt,ss_hot,ss_cold,ff_cold --samples 0` and `signoff sim benches/crossings.toml rxamp --corner ff_hot_low,ss_passives_bcs,ff_passives_wcs,ss_high_cold --samples 0`, on the schematic, with the slicers of this tree (about 93 fF a side for both) as load and their clocks running rail to rail. The saturation margin is the least vds - vdsat of every biased device of the amplifier and the bias cell.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Target |
-|---|---|---|---|---|---|
-| gain at 1 GHz | 2.078 | 1.742 | 2.163 | 2.115 | 1.7 to 2.3 |
-| bandwidth_ghz | 5.40 | 5.63 | 5.49 | 5.38 | at least 7 (plan) |
-| output common mode, V | 0.769 | 0.680 | 0.697 | 0.898 | about vdd - 0.4 |
-| amp current, mA | 4.22 | 3.55 | 3.44 | 4.58 | about 4 |
-| tail voltage, V | 0.224 | 0.144 | 0.106 | 0.331 | |
-| mid (cascode source), V | 0.422 | 0.309 | 0.289 | 0.563 | |
-| gate capacitance, far-end case, fF | 162 | 150 | 158 | 171 | |
-| launch case, output peak, mV | 11.9 | 5.9 | 8.8 | 12.6 | |
+| Corner | Gain | Bandwidth, GHz | Least saturation margin, mV | Load drop, mV | Output common mode, V | Amplifier current, mA |
+|---|---|---|---|---|---|---|
+| tt | 1.941 | 4.43 | 76 | 397 | 0.80 | 3.78 |
+| ss_hot | 1.805 | 4.66 | 52 (bias core M2) | 471 | 0.61 | 4.05 |
+| ss_cold | 1.841 | 3.97 | 61 | 309 | 0.77 | 2.69 |
+| ff_cold | 2.062 | 4.70 | 88 | 400 | 0.92 | 4.23 |
+| ff_hot_low | 1.704 | 6.08 | 60 (bias core M2, inputs 67) | 550 | 0.53 | 5.74 |
+| ss_passives_bcs | 1.762 | 4.85 | 47 (tails) | 306 | 0.77 | 3.24 |
+| ff_passives_wcs | 2.166 | 3.85 | 94 | 410 | 0.91 | 3.58 |
+| ss_high_cold | 1.989 | 3.84 | 85 | 342 | 0.98 | 2.98 |
 
-The launch case drives A = B on each wire with 200 mV a side. Each pair's input stays below 0.1 mV and the output moves by about 10 mV, which comes from the slicers' kickback and not from steering.
+The gain row (1.7 to 2.3) holds at every corner and crossing. Note that ff_hot_low is only 4 mV above the limit. The output common mode, which is the slicers' input common mode, spans 0.53 to 0.98 V.
 
-The output offset from mismatch was not simulated. A Pelgrom estimate gives 1.2 mV of threshold sigma for each input device, so the four inputs give about 5 mV sigma at the output, ahead of the loads.
+The output offset from 30 fixed-seed samples at tt (`--samples 30`) has a sigma of 4.75 mV against the 8 mV of the own row `rx_offset`.
+
+With the slicers replaced by 60 fF a side (two slicers of about 30 fF each) the bandwidth at tt is 5.2 GHz, with 30 fF a side 6.2 GHz, and with no slicer 7.8 GHz. These three figures come from a copy of the bench and are not printed by it.
 
 ## Design failures
 
-### Bandwidth with the real slicers
+### Drop of 0.3 V
 
-The first draft had no cascodes, with 110 um inputs and slicers estimated at 25 fF an input. With the two slicer instances as load the bandwidth was 5.1 GHz at tt and 4.6 GHz at ss_cold. The tracking slicer loads each output with 37 to 47 fF and the holding one with 19 fF, and the four 110 um input drains added about 130 fF. The inputs' gds at 0.13 um also took about a quarter of the gain, so the inputs had to be wide to reach 1.95. A resistive-load pair with a 0.4 V drop has a gain of about gm/Id x 0.2 V, so narrower inputs lose gain faster than they gain bandwidth (60 um gave 1.72 and 6.6 GHz).
+At l 0.2 um the input device's gds is about 5.5% of its gm at any length up to 0.4 um, and the two input drains on each output take about a fifth of the gain. With 150 ohm and 2 mA a side the gain would need a gm/Id of about 16, which only a much wider device reaches. The load was raised to about 205 ohm for a drop of 0.4 V at tt.
 
-The cascodes fix both. The output sees one 34 um cascode drain a side, and the load is no longer shunted by the inputs' gds. The gain-bandwidth product at tt rose from 10 GHz to 14.6 GHz.
+### Gain at ff_hot_low
 
-### Gain at ss_hot with the cascodes
+Where the stack has less than about 80 mV of input saturation margin, the inputs' gds rises steeply and the gain falls although gm rises. With 8 fingers the gain was 1.60 at ff_hot_low (input gds 1.39 mS, load 180 ohm). Ten fingers and 64 tail fingers with a lower tail voltage brought it to 1.70.
 
-With the cascode gates on vdd, mid sits at vdd less about 0.77 V (the cascode's threshold includes body effect). At ss_hot the inputs then have only 0.16 V across them against a saturation voltage of 0.18 V, and the gain falls to 84% of tt instead of 94% for the draft. Centring the gain at 1.95 at tt left 1.64 at ss_hot. Widening the cascodes or lengthening them to 0.2 um raises mid and restores ss_hot, but costs 10 to 15% of bandwidth. The gain is therefore centred at 2.09 at tt, which leaves ss_hot at 1.75 and ss_cold at 2.18.
+### Bandwidth, three attempts
 
-### Remaining misses
+The plan's 7 GHz is not reached with the present slicers, and a copy of the bench puts it at 5.2 GHz with two slicers of 30 fF an input.
 
-With the earlier slicer the bandwidth was 6.87 GHz at ss_cold and 6.94 GHz at ss_hot, 1 to 2% under 7 GHz. The tails sit at 0.11 V at ss_cold, where the tail mirror needs about 0.18 V to be saturated, so the current drops to 3.44 mA. The receive common mode from `bias` is two thirds of vdd (0.72 V at 1.08 V), which leaves about 0.36 V for the tail, the input and the cascode together. A cascode bias pin a little below vdd with a higher receive common mode, or a separate cascode supply, would give both headroom and bandwidth.
-
-### Output offset over the budget
-
-A mismatch run of 30 fixed-seed samples at tt (`signoff sim signoff/sawdex.toml rxamp --samples 30`, schematic, with the 24 um slicers as load) gave an output offset sigma of 8.88 mV against the plan's budget of 8 mV. The input pairs had been sized with a threshold coefficient of 3.9 mV um, while the kit's mismatch models give about 7 mV um for these devices. Three attempts were recorded, each in the same run:
-
-| Attempt | Output offset sigma | What else moved |
+| Attempt | Bandwidth at tt | What else moved |
 |---|---|---|
-| loads at 9 x 6.68 um, 2.25 times the area | 8.70 mV | nothing, so the loads are not the source |
-| input pairs at l = 0.2 um, 1.5 times the area | 4.40 mV | gain at ss_hot fell to 1.13, the inputs entering triode under the cascodes |
-| as above, with 48 um cascodes at l = 0.2 um | not run | gain at ss_hot 1.57 and bandwidth 4.6 GHz at tt |
+| 125 ohm loads, 3.2 mA tails, 160/0.2 um inputs | 6.15 GHz | 7.4 mA, 538 fF at each gate in the far-end case, gain 1.64 at ss_hot |
+| 200 ohm loads, 2 mA tails, 80/0.2 um inputs | 4.95 GHz | gain 1.60 at ff_hot_low |
+| 205 ohm loads, 2 mA tails, 100/0.2 um inputs (kept) | 4.43 GHz | every gain within its row |
 
-The amplifier was left as it was, and the row `rx_offset` of the project's own configuration stays open with 8.88 mV. The cause is the headroom at 1.08 V with the cascode gates on vdd, which leaves no room for longer inputs. A cascode bias below vdd from the bias cell, or a lower receive common mode with a tail of lower current density, would let the inputs grow.
+The output node carries two input drains a side, and the gain needs about 0.4 V of drop, so the gain-bandwidth product is near 9 GHz with the present slicers. A cascode would lift it, but it does not fit in 1.08 V with the tail and input margins above.
 
-### Bandwidth with the final slicers
+### Output offset
 
-With an earlier slicer the cascoded amplifier reached 6.9 to 7.3 GHz. The final slicers (24 um inputs at l = 0.2 um, about 45 to 50 fF an input while tracking) bring it to 5.4 to 5.6 GHz, below the plan's 7 GHz. The lane still reaches eye widths of 0.75 UI at every corner.
+The cascoded amplifier had 8.88 mV of output offset sigma with 80/0.13 um inputs. At l 0.2 um the halo implant adds less mismatch, and with 20 um2 a device the sigma is 4.75 mV.
