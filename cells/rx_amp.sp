@@ -1,7 +1,7 @@
 * Receive amplifier
 .subckt rx_amp vdd vss vbrx gap gbp gan gbn outp outn
 
-* shared loads, about 205 ohm
+* shared loads, about 210 ohm
 * The inputs' gds at l 0.2 um takes about a fifth of the gain, so the drop is near
 * 0.4 V at tt rather than 0.3 V.
 xrloadp vdd outp vss rppd w=8u l=6.3u

@@ -6,7 +6,7 @@
 
 | Device | Size | Reason |
 |---|---|---|
-| loads | rppd 8 x 6.2 um, about 205 ohm | about 0.4 V of drop at tt for a gain near 1.95 |
+| loads | rppd 8 x 6.3 um, about 210 ohm | about 0.4 V of drop at tt for a gain near 1.95 |
 | input pairs | 100/0.2 um, 10 fingers | 20 um2 a device for about 5 mV of output offset sigma. The higher gm/Id of the wider device buys the gain at ff_hot_low |
 | tails | 640/0.5 um, 64 fingers | 16 times the receive reference. The low current density keeps the tail's saturation voltage near 0.15 V |
 
@@ -16,18 +16,18 @@ The stack at 1.08 V is the load drop (0.40 V at tt, up to 0.55 V at ff_hot_low),
 
 The figures are from `signoff sim signoff/sawdex.toml rxamp --corner tt,ss_hot,ss_cold,ff_cold --samples 0` and `signoff sim benches/crossings.toml rxamp --corner ff_hot_low,ss_passives_bcs,ff_passives_wcs,ss_high_cold --samples 0`, on the schematic, with the slicers of this tree (about 93 fF a side for both) as load and their clocks running rail to rail. The saturation margin is the least vds - vdsat of every biased device of the amplifier and the bias cell.
 
-| Corner | Gain | Bandwidth, GHz | Least saturation margin, mV | Load drop, mV | Output common mode, V | Amplifier current, mA |
-|---|---|---|---|---|---|---|
-| tt | 1.941 | 4.43 | 76 | 397 | 0.80 | 3.78 |
-| ss_hot | 1.805 | 4.66 | 52 (bias core M2) | 471 | 0.61 | 4.05 |
-| ss_cold | 1.841 | 3.97 | 61 | 309 | 0.77 | 2.69 |
-| ff_cold | 2.062 | 4.70 | 88 | 400 | 0.92 | 4.23 |
-| ff_hot_low | 1.704 | 6.08 | 60 (bias core M2, inputs 67) | 550 | 0.53 | 5.74 |
-| ss_passives_bcs | 1.762 | 4.85 | 47 (tails) | 306 | 0.77 | 3.24 |
-| ff_passives_wcs | 2.166 | 3.85 | 94 | 410 | 0.91 | 3.58 |
-| ss_high_cold | 1.989 | 3.84 | 85 | 342 | 0.98 | 2.98 |
+| Corner | Gain | Bandwidth, GHz | Least saturation margin, mV | Input pair margin, mV | Load drop, mV | Output common mode, V | Amplifier current, mA |
+|---|---|---|---|---|---|---|---|
+| tt | 1.974 | 4.39 | 79 | | 409 | 0.79 | 3.84 |
+| ss_hot | 1.815 | 4.60 | 65 (tails) | 186 | 473 | 0.61 | 4.01 |
+| ss_cold | 1.905 | 3.97 | 69 | | 329 | 0.75 | 2.82 |
+| ff_cold | 2.099 | 4.65 | 90 | | 412 | 0.91 | 4.29 |
+| ff_hot_low | 1.745 | 5.80 | 65 (tails) | 91 | 537 | 0.54 | 5.51 |
+| ss_passives_bcs | 1.789 | 4.80 | 60 (tails) | | 313 | 0.77 | 3.26 |
+| ff_passives_wcs | 2.239 | 3.84 | 101 | | 438 | 0.88 | 3.76 |
+| ss_high_cold | 2.062 | 3.82 | 91 (tails) | 605 | 366 | 0.95 | 3.14 |
 
-The gain row (1.7 to 2.3) holds at every corner and crossing. Note that ff_hot_low is only 4 mV above the limit. The output common mode, which is the slicers' input common mode, spans 0.53 to 0.98 V.
+The gain row (1.7 to 2.3) holds at every corner and crossing, with 0.045 to spare at ff_hot_low and 0.061 at ff_passives_wcs. The output common mode, which is the slicers' input common mode, spans 0.54 to 0.95 V.
 
 The output offset from 30 fixed-seed samples at tt (`--samples 30`) has a sigma of 4.75 mV against the 8 mV of the own row `rx_offset`.
 
@@ -37,11 +37,11 @@ With the slicers replaced by 60 fF a side (two slicers of about 30 fF each) the 
 
 ### Drop of 0.3 V
 
-At l 0.2 um the input device's gds is about 5.5% of its gm at any length up to 0.4 um, and the two input drains on each output take about a fifth of the gain. With 150 ohm and 2 mA a side the gain would need a gm/Id of about 16, which only a much wider device reaches. The load was raised to about 205 ohm for a drop of 0.4 V at tt.
+At l 0.2 um the input device's gds is about 5.5% of its gm at any length up to 0.4 um, and the two input drains on each output take about a fifth of the gain. With 150 ohm and 2 mA a side the gain would need a gm/Id of about 16, which only a much wider device reaches. The load was raised to about 210 ohm for a drop of 0.41 V at tt.
 
 ### Gain at ff_hot_low
 
-Where the stack has less than about 80 mV of input saturation margin, the inputs' gds rises steeply and the gain falls although gm rises. With 8 fingers the gain was 1.60 at ff_hot_low (input gds 1.39 mS, load 180 ohm). Ten fingers and 64 tail fingers with a lower tail voltage brought it to 1.70.
+Where the stack has less than about 80 mV of input saturation margin, the inputs' gds rises steeply and the gain falls although gm rises. With 8 fingers the gain was 1.60 at ff_hot_low (input gds 1.39 mS, load 180 ohm). Ten fingers, 64 tail fingers with a lower tail voltage and a larger fixed share in the bias (see the bias notes) brought it to 1.745.
 
 ### Bandwidth, three attempts
 
@@ -51,7 +51,7 @@ The plan's 7 GHz is not reached with the present slicers, and a copy of the benc
 |---|---|---|
 | 125 ohm loads, 3.2 mA tails, 160/0.2 um inputs | 6.15 GHz | 7.4 mA, 538 fF at each gate in the far-end case, gain 1.64 at ss_hot |
 | 200 ohm loads, 2 mA tails, 80/0.2 um inputs | 4.95 GHz | gain 1.60 at ff_hot_low |
-| 205 ohm loads, 2 mA tails, 100/0.2 um inputs (kept) | 4.43 GHz | every gain within its row |
+| 210 ohm loads, 2 mA tails, 100/0.2 um inputs (kept) | 4.39 GHz | every gain within its row |
 
 The output node carries two input drains a side, and the gain needs about 0.4 V of drop, so the gain-bandwidth product is near 9 GHz with the present slicers. A cascode would lift it, but it does not fit in 1.08 V with the tail and input margins above.
 
