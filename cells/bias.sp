@@ -18,8 +18,8 @@ xrgate ibias vbn vss rppd w=0.5u l=5u
 xcgate vbn vss cap_cmim w=20u l=20u
 
 * receive reference, 60% from the core and 40% from the bench current at tt
-* A pure constant-gm current rises by half from 27 to 100 C and by a further 20% with
-* bcs rppd, more than the receive stack can carry at 1.08 V. The fixed share tempers both.
+* A pure constant-gm current rises by about 40% from 27 to 100 C and by a further 16%
+* with bcs rppd, more than the receive stack can carry at 1.08 V. The fixed share tempers both.
 xmfix pfix ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=1
 xmpfix pfix pfix vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 xmrxg rxref pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=8

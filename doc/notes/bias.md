@@ -16,7 +16,7 @@
 
 The core is a beta multiplier. M1 is one 10/0.5 um finger, M2 four of them over the rppd Rset, and a 1 um PMOS mirror closes the loop, so gm1 x Rset holds near a constant. A cascode on M2, with its gate on vcm, keeps M2's drain near the tail voltage over the supply range.
 
-The receive reference is 60% the core's current and 40% the bench current at tt. A pure constant-gm current rises by about half from 27 to 100 C and by a further 20% with bcs rppd, and at ff_hot_low it put the inputs in triode. With the fixed share the amplifier current runs from 2.8 mA (ss_cold) to 5.5 mA (ff_hot_low), and the gain from 1.745 to 2.239 over the corners and crossings. The tails are 16 times the four-finger reference diode.
+The receive reference is 60% the core's current and 40% the bench current at tt. A pure constant-gm current rises by about 40% from 27 to 100 C and by a further 16% with bcs rppd, and at ff_hot_low it put the inputs in triode. With the fixed share the amplifier current runs from 2.8 mA (ss_cold) to 5.5 mA (ff_hot_low), and the gain from 1.745 to 2.239 over the corners and crossings. The tails are 16 times the four-finger reference diode.
 
 At tt, one variable at a time, the gain moves by -2.8% and +2.8% with bcs and wcs rppd, by -4.3% at 100 C and +0.8% at 0 C, by -3.7% and +3.5% at 1.08 and 1.32 V, and by -3.0% and +4.8% at ss and ff. Most of the supply term is the reference current itself, which moves by about 4.5% over the supply range.
 

@@ -33,11 +33,33 @@ The output offset from 30 fixed-seed samples at tt (`--samples 30`) has a sigma 
 
 With the slicers replaced by 60 fF a side (two slicers of about 30 fF each) the bandwidth at tt is 5.2 GHz, with 30 fF a side 6.2 GHz, and with no slicer 7.8 GHz. These three figures come from a copy of the bench and are not printed by it.
 
+## Lane and port
+
+The whole lane was run with this amplifier, the bias cell and the coupling of this tree (`signoff sim signoff/sawdex.toml lane` and the crossings), on the schematic, with the slicers of this tree.
+
+| Corner | Errors | Eye height, mV | Eye width, UI | Power, mW | Start offset, mV |
+|---|---|---|---|---|---|
+| tt | 0 | 182.0 | 0.780 | 36.04 | 4.04 |
+| ss_hot | 0 | 147.7 | 0.752 | 29.14 | 2.97 |
+| ss_cold | 0 | 169.1 | 0.739 | 27.68 | 2.94 |
+| ff_cold | 0 | 176.4 | 0.758 | 43.71 | 7.41 |
+| ff_hot_low | 0 | 125.9 | 0.780 | 33.91 | 4.87 |
+| ss_high_cold | 0 | 203.2 | 0.729 | 38.91 | 2.74 |
+
+The start offset row holds at tt only. At ff_cold the previous amplifier read 6.87 mV.
+
+| Corner | Echo rejection, dB | Return loss, dB | Far-end reflection, dB |
+|---|---|---|---|
+| tt | 34.9 | -11.9 | -13.3 |
+| ss_hot | 27.9 | -12.6 | -12.6 |
+| ss_cold | 28.4 | -12.7 | -12.7 |
+| ff_cold | 28.9 | -10.8 | -13.2 |
+
 ## Design failures
 
 ### Drop of 0.3 V
 
-At l 0.2 um the input device's gds is about 5.5% of its gm at any length up to 0.4 um, and the two input drains on each output take about a fifth of the gain. With 150 ohm and 2 mA a side the gain would need a gm/Id of about 16, which only a much wider device reaches. The load was raised to about 210 ohm for a drop of 0.41 V at tt.
+The input device's gds is about 5.5% of its gm at l 0.2 um and still 4.7% at 0.4 um, and the two input drains on each output take about a fifth of the gain. With 150 ohm and 2 mA a side the gain would need a gm/Id of about 16, which only a much wider device reaches. The load was raised to about 210 ohm for a drop of 0.41 V at tt.
 
 ### Gain at ff_hot_low
 
@@ -58,3 +80,7 @@ The output node carries two input drains a side, and the gain needs about 0.4 V 
 ### Output offset
 
 The cascoded amplifier had 8.88 mV of output offset sigma with 80/0.13 um inputs. At l 0.2 um the halo implant adds less mismatch, and with 20 um2 a device the sigma is 4.75 mV.
+
+### Gate load and the far-end reflection
+
+Without cascodes each input's gate-drain capacitance carries five times the gate's own share of the far-end input, because the gate sees a quarter of the differential input and the opposite output swings twice the input. Each gate then loads its coupling capacitor with about 320 fF in the far-end case, against 160 fF for the cascoded amplifier. At a silent far end this load shows at the pins, and the far-end reflection at ss_hot rose from -14.1 dB to -12.6 dB (-12.9 dB with the former 600 fF coupling capacitors). Neutralising capacitors would have to be 1.7 times the gate-drain capacitance and would add that much to each output, so they were not used.
