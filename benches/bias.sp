@@ -8,8 +8,8 @@ ibias vdd ib 100u
 * The inductor closes the loop at DC and the capacitor drives the gate alone in AC.
 * A copy of M2 on the diode side keeps that node's load.
 xloop vdd 0 ib vbn vbrx vcm diode gate bias_body
-lbreak diode gate 1
-cinject drive gate 1
+lbreak diode gate 1e9
+cinject drive gate 1e3
 vdrive drive 0 dc 0 ac 1
 xmload loaddrain diode loadsource 0 sg13_lv_nmos w=40u l=0.5u ng=4
 rload loadsource 0 1k

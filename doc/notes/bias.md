@@ -26,18 +26,18 @@ vcm is set by a replica of one input finger over an rppd, fed by the same blend 
 
 The core has a zero-current state. A weak PMOS pulls `kick` high while the diode node is low, and `mkick` then pulls pgate down into the diode. Once the diode node rises, `msense` pulls `kick` low and `mkick` turns off.
 
-The loop feeds back positively, so it is stable while its gain stays below one at every frequency. The cell is built as `bias_body`, whose diode and gate ports `bias` joins. `benches/bias.sp` opens them (an inductor closes the loop at DC), keeps a copy of M2 on the diode side as load, and prints the peak loop gain. A second run ramps the supply from zero in 10 us with both receive tails as load, and prints the supply at which a tail passes half its final current and the tail's peak-to-peak ripple over the last 5 us. If the core does not start, the tail never passes that level and the measure fails.
+The loop feeds back positively, so it is stable while its gain stays below one at every frequency. The cell is built as `bias_body`, whose diode and gate ports `bias` joins. `benches/bias.sp` opens them (a 1e9 H inductor closes the loop at DC only), keeps a copy of M2 on the diode side as load, and prints the peak loop gain. A second run ramps the supply from zero in 10 us with both receive tails as load, and prints the supply at which a tail passes half its final current and the tail's peak-to-peak ripple over the last 5 us. If the core does not start, the tail never passes that level and the measure fails.
 
 | Corner | Peak loop gain, dB | Supply at half the tail current, V | Tail current, mA | Ripple, % |
 |---|---|---|---|---|
-| tt | -4.47 | 0.55 | 1.96 | 0 |
-| ss_hot | -4.33 | 0.57 | 2.02 | 0 |
-| ss_cold | -4.20 | 0.58 | 1.49 | 0 |
-| ff_cold | -4.61 | 0.51 | 2.19 | 0 |
-| ff_hot_low | -4.55 | 0.50 | 2.76 | 0 |
-| ss_passives_bcs | -4.10 | 0.59 | 1.73 | 0 |
-| ff_passives_wcs | -4.74 | 0.50 | 1.91 | 0 |
-| ss_high_cold | -4.29 | 0.60 | 1.62 | 0 |
+| tt | -4.73 | 0.55 | 1.96 | 0 |
+| ss_hot | -4.65 | 0.57 | 2.02 | 0 |
+| ss_cold | -4.52 | 0.58 | 1.49 | 0 |
+| ff_cold | -4.82 | 0.51 | 2.19 | 0 |
+| ff_hot_low | -4.77 | 0.50 | 2.76 | 0 |
+| ss_passives_bcs | -4.32 | 0.59 | 1.73 | 0 |
+| ff_passives_wcs | -5.04 | 0.50 | 1.91 | 0 |
+| ss_high_cold | -4.60 | 0.60 | 1.62 | 0 |
 
 The peak is the DC value at every corner, so the loop has no peaking. Note that the core also started in simulation with `mkick` removed, through leakage and the fixed share that reaches M2's cascode through vcm. The start-up branch is kept because that path is not guaranteed.
 

@@ -20,7 +20,7 @@ The draft's comment placed the bottom plate at the bridge, while the instances p
 
 ### Divider loss
 
-The draft assumed 40 to 60 fF at each gate. With the draft amplifier the far-end case loaded each gate with 300 fF, because the inputs were 110 um wide, and only 0.66 of the far-end signal reached the gates at 1 GHz. The cascoded amplifier loads each gate with about 160 fF, so 0.78 reaches it. A 1 pF capacitor with about 5 kohm would keep the corner near 30 MHz and pass about 0.86. It was not changed in this pass.
+The draft assumed 40 to 60 fF at each gate. With the draft amplifier the far-end case loaded each gate with 300 fF, because the inputs were 110 um wide, and only 0.66 of the far-end signal reached the gates at 1 GHz. The cascoded amplifier that followed loaded each gate with about 160 fF, so 0.78 reached it.
 
 ### Miller load of the uncascoded amplifier
 

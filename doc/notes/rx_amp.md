@@ -29,9 +29,9 @@ The figures are from `signoff sim signoff/sawdex.toml rxamp --corner tt,ss_hot,s
 
 The gain row (1.7 to 2.3) holds at every corner and crossing, with 0.045 to spare at ff_hot_low and 0.061 at ff_passives_wcs. The output common mode, which is the slicers' input common mode, spans 0.54 to 0.95 V.
 
-The output offset from 30 fixed-seed samples at tt (`--samples 30`) has a sigma of 4.75 mV against the 8 mV of the own row `rx_offset`.
+The output offset from 30 fixed-seed samples at tt (`--samples 30`) has a sigma of 4.79 mV against the 8 mV of the own row `rx_offset`.
 
-With the slicers replaced by 60 fF a side (two slicers of about 30 fF each) the bandwidth at tt is 5.2 GHz, with 30 fF a side 6.2 GHz, and with no slicer 7.8 GHz. These three figures come from a copy of the bench and are not printed by it.
+With the slicers replaced by 60 fF a side (two slicers of about 30 fF each) the bandwidth at tt is 5.1 GHz, with 30 fF a side 6.1 GHz, and with no slicer 7.7 GHz. These three figures come from a copy of the bench and are not printed by it.
 
 ## Lane and port
 
@@ -67,7 +67,7 @@ Where the stack has less than about 80 mV of input saturation margin, the inputs
 
 ### Bandwidth, three attempts
 
-The plan's 7 GHz is not reached with the present slicers, and a copy of the bench puts it at 5.2 GHz with two slicers of 30 fF an input.
+The plan's 7 GHz is not reached with the present slicers, and a copy of the bench puts it at 5.1 GHz with two slicers of 30 fF an input.
 
 | Attempt | Bandwidth at tt | What else moved |
 |---|---|---|
@@ -79,7 +79,7 @@ The output node carries two input drains a side, and the gain needs about 0.4 V 
 
 ### Output offset
 
-The cascoded amplifier had 8.88 mV of output offset sigma with 80/0.13 um inputs. At l 0.2 um the halo implant adds less mismatch, and with 20 um2 a device the sigma is 4.75 mV.
+The cascoded amplifier had 8.88 mV of output offset sigma with 80/0.13 um inputs. At l 0.2 um the halo implant adds less mismatch, and with 20 um2 a device the sigma is 4.79 mV.
 
 ### Gate load and the far-end reflection
 
