@@ -57,6 +57,10 @@ The start offset row holds at tt only. At ff_cold the previous amplifier read 6.
 
 ## Design failures
 
+### First constant-gm version
+
+The first uncascoded version had 125 ohm loads, 3.2 mA tails and 160/0.2 um inputs, with a constant-gm core whose M1 was one input finger. It drew 7.4 mA at tt and 9.2 mA at ff_cold. Its gain ran from 1.64 (ss_hot, 17 mV of saturation margin) to 2.27 (ff_passives_wcs), and at ff_hot_low the inputs were in triode and the response had no -3 dB point. Each gate loaded its coupling capacitor with 538 fF in the far-end case.
+
 ### Drop of 0.3 V
 
 The input device's gds is about 5.5% of its gm at l 0.2 um and still 4.7% at 0.4 um, and the two input drains on each output take about a fifth of the gain. With 150 ohm and 2 mA a side the gain would need a gm/Id of about 16, which only a much wider device reaches. The load was raised to about 210 ohm for a drop of 0.41 V at tt.
