@@ -6,7 +6,7 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 ibias vdd ib 100u
-xbias vdd 0 ib vbn vcm bias
+xbias vdd 0 ib vbn vbrx vcm bias
 
 * serializer levels through 50 ohm, txp high first
 vdatap dps 0 {vdd}

@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 vsl vdds 0 {vdd}
 ibias vdd ib 100u
-xbias vdd 0 ib vbn vcm bias
+xbias vdd 0 ib vbn vbrx vcm bias
 
 * half-rate clock, 25 ps edges through 50 ohm, clkp falls at 100 ps and every 200 ps after
 vclkp ckps 0 pulse({vdd} {vdd-0.6} 87.5p 25p 25p 75p 200p)
