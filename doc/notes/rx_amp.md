@@ -88,3 +88,13 @@ The cascoded amplifier had 8.88 mV of output offset sigma with 80/0.13 um inputs
 ### Gate load and the far-end reflection
 
 Without cascodes each input's gate-drain capacitance carries five times the gate's own share of the far-end input, because the gate sees a quarter of the differential input and the opposite output swings twice the input. Each gate then loads its coupling capacitor with about 320 fF in the far-end case, against 160 fF for the cascoded amplifier. At a silent far end this load shows at the pins, and the far-end reflection at ss_hot rose from -14.1 dB to -12.6 dB (-12.9 dB with the former 600 fF coupling capacitors). Neutralising capacitors would have to be 1.7 times the gate-drain capacitance and would add that much to each output, so they were not used.
+
+Three more attempts on the drawn core (port bench on the extraction, four corners) all missed the -13.98 dB that the own row holds:
+
+| Attempt | Far-end reflection | What else moved |
+|---|---|---|
+| 80/0.13 um inputs, replica at 0.13 um, 96 tail fingers, 6.5 um loads | -13.61 to -13.87 dB | output offset 8.14 mV sigma, over its 8 mV row |
+| the same with 600 fF coupling capacitors | -13.74 to -14.00 dB | coupling corner 56.9 MHz at ff_cold, over its 50 MHz row |
+| 80/0.2 um inputs, 96 tail fingers, 6.75 um loads | -13.26 to -13.45 dB | gain 1.658 at ff_hot_low, under its 1.7 row |
+
+The amplifier was kept as above (100/0.2 um inputs), whose reflection is -12.97 dB at ss_hot on the extraction. The reflection is listed as unmet. The lane's eye rows hold at every corner with it.
