@@ -1,33 +1,34 @@
 * CML latch slicer
 .subckt slicer vdd vss inp inn clkp clkn outp outn vbn
+* vbn is not connected. It stays in the port list so that the lane end's instances keep their order.
 
-* loads, about 320 ohm, for a held swing near 550 mV at tt
-* Kept low so that the tracking phase clears the previous decision within 100 ps.
-xrp vdd outp vss rppd w=3u l=3.4u
-xrn vdd outn vss rppd w=3u l=3.4u
+* loads, about 300 ohm
+xrp vdd outp vss rppd w=3u l=3u
+xrn vdd outn vss rppd w=3u l=3u
 
-* tracking pair, 4.8 um2 a device for 2.5 mV of pair offset
-* At l=0.2u the halo implant raises the threshold less than at 0.13u, which buys headroom
-* at the vdd - 0.4 V input common mode.
-xm1 outn inp track vss sg13_lv_nmos w=24u l=0.2u ng=6
-xm2 outp inn track vss sg13_lv_nmos w=24u l=0.2u ng=6
+* tracking pair
+* Short and narrow for about 30 fF a side while tracking, 2.1 um2 a device.
+xm1 outn inp track vss sg13_lv_nmos w=16u l=0.13u ng=8
+xm2 outp inn track vss sg13_lv_nmos w=16u l=0.13u ng=8
 
-* latch pair, minimum length for the most gm per fF of node load
-xm3 outn outp latch vss sg13_lv_nmos w=16u l=0.13u ng=4
-xm4 outp outn latch vss sg13_lv_nmos w=16u l=0.13u ng=4
+* kickback neutralization, each input to its own-side output
+* The full-swing reversal at the start of tracking couples through the pair's
+* gate-drain overlap and moved the 20 mV input by half its value. These cancel it
+* differentially and also remove most of the Miller part of the input capacitance.
+xcnp inp outp cap_cmim w=2.2u l=2.2u
+xcnn inn outn cap_cmim w=2.2u l=2.2u
 
-* clock switches, operated in triode
-* The low clock level sits only about 0.45 V above the tail, so neither switch turns fully
-* off. They are kept narrow to hold the leakage of the off side near 30 uA.
-xm5 track clkp tail vss sg13_lv_nmos w=16u l=0.13u ng=4
-xm6 latch clkn tail vss sg13_lv_nmos w=14u l=0.13u ng=4
+* latch pair, minimum length for the most gm per fF
+xm3 outn outp latch vss sg13_lv_nmos w=20u l=0.13u ng=8
+xm4 outp outn latch vss sg13_lv_nmos w=20u l=0.13u ng=8
 
-* tail from vbn
-* The tail sits at 0.04 to 0.1 V at tt and ss, below saturation, so it is sized for about
-* 1.6 mA there rather than by the mirror ratio (2.4 mA when saturated, as at ff).
-xm7 tail vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=48
+* clock pair as the switched tails, driven rail to rail
+* No current source sits below them, because at 1.08 V the latch pair's gates are
+* only about 0.3 V below vdd. Each phase draws what its pair and the loads allow.
+xm5 track clkp vss vss sg13_lv_nmos w=32u l=0.13u ng=4
+xm6 latch clkn vss vss sg13_lv_nmos w=48u l=0.13u ng=8
 
-* estimated output wiring, 3 fF a side
+* estimated output wiring
 cwirep outp vss 3f
 cwiren outn vss 3f
 .ends slicer
