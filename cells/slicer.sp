@@ -28,7 +28,7 @@ xm4 outp outn latch vss sg13_lv_nmos w=20u l=0.13u ng=8
 xm5 track clkp vss vss sg13_lv_nmos w=32u l=0.13u ng=4
 xm6 latch clkn vss vss sg13_lv_nmos w=48u l=0.13u ng=8
 
-* estimated output wiring
-cwirep outp vss 3f
-cwiren outn vss 3f
+* estimated output wiring, with 1 fF for the bottom plates of the neutralization caps
+cwirep outp vss 4f
+cwiren outn vss 4f
 .ends slicer
