@@ -135,7 +135,7 @@ while case < 3
   let slowest = vecmax(delays)
   set slowest = $&slowest
 
-  * read the currents at the middle common mode
+  * read the supply current in each phase at the middle common mode
   meas tran track_avg avg i(vsl) from=1020p to=1090p
   meas tran hold_avg avg i(vsl) from=1120p to=1190p
   meas tran cycle_avg avg i(vsl) from=1000p to=1200p
@@ -169,8 +169,8 @@ while case < 3
     let input_hold_ff = $holding
   end
   if case = 1
-    let tail_track_ma = -1e3 * $track_avg
-    let tail_hold_ma = -1e3 * $hold_avg
+    let supply_track_ma = -1e3 * $track_avg
+    let supply_hold_ma = -1e3 * $hold_avg
     let supply_ma = -1e3 * $cycle_avg
   end
   let case = case + 1
@@ -185,8 +185,8 @@ else
 end
 echo "input_ff = $&input_ff"
 echo "input_hold_ff = $&input_hold_ff"
-echo "tail_track_ma = $&tail_track_ma"
-echo "tail_hold_ma = $&tail_hold_ma"
+echo "supply_track_ma = $&supply_track_ma"
+echo "supply_hold_ma = $&supply_hold_ma"
 echo "supply_ma = $&supply_ma"
 .endc
 .end

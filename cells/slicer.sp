@@ -1,34 +1,58 @@
-* CML latch slicer
+* CML latch slicer with preamplifier
 .subckt slicer vdd vss inp inn clkp clkn outp outn vbn
-* vbn is not connected. It stays in the port list so that the lane end's instances keep their order.
 
-* loads, about 300 ohm
-xrp vdd outp vss rppd w=3u l=3u
-xrn vdd outn vss rppd w=3u l=3u
+* preamplifier loads, about 650 ohm
+xrap vdd ap vss rppd w=3u l=7.5u
+xran vdd an vss rppd w=3u l=7.5u
+
+* preamplifier pair, 2.1 um2 a device for about 26 fF a side at the input
+xm1 an inp ptail vss sg13_lv_nmos w=16u l=0.13u ng=8
+xm2 ap inn ptail vss sg13_lv_nmos w=16u l=0.13u ng=8
+
+* preamplifier tail, ten fingers of the bias reference for 1 mA
+* It runs in triode at the bottom of the input common-mode range at 1.08 V, which
+* lowers the gain there but leaves the decision inside the hold.
+xm3 ptail vbn vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+
+* preamplifier neutralization, each input to its in-phase output
+xc1 inp ap cap_cmim w=2.2u l=2.2u
+xc2 inn an cap_cmim w=2.2u l=2.2u
+
+* latch loads, about 360 ohm
+xrp vdd outp vss rppd w=3u l=3.6u
+xrn vdd outn vss rppd w=3u l=3.6u
+
+* extra loads while tracking
+* They halve the load only while clkn is low, so the last decision is cleared
+* within the tracking phase while the hold keeps the full loop gain.
+xm4 sp clkn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2
+xm5 sn clkn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2
+xrtp sp outp vss rppd w=3u l=1u
+xrtn sn outn vss rppd w=3u l=1u
 
 * tracking pair
-* Short and narrow for about 30 fF a side while tracking, 2.1 um2 a device.
-xm1 outn inp track vss sg13_lv_nmos w=16u l=0.13u ng=8
-xm2 outp inn track vss sg13_lv_nmos w=16u l=0.13u ng=8
+xm6 outn ap track vss sg13_lv_nmos w=12u l=0.13u ng=8
+xm7 outp an track vss sg13_lv_nmos w=12u l=0.13u ng=8
 
-* kickback neutralization, each input to its own-side output
-* The full-swing reversal at the start of tracking couples through the pair's
-* gate-drain overlap and moved the 20 mV input by half its value. These cancel it
-* differentially and also remove most of the Miller part of the input capacitance.
-xcnp inp outp cap_cmim w=2.2u l=2.2u
-xcnn inn outn cap_cmim w=2.2u l=2.2u
+* latch kickback neutralization, each preamplifier output to its in-phase latch output
+* The full-swing reversal at the start of tracking couples back through the tracking
+* pair's gate-drain overlap. These cancel it differentially.
+xc3 ap outp cap_cmim w=2.2u l=2.2u
+xc4 an outn cap_cmim w=2.2u l=2.2u
 
 * latch pair, minimum length for the most gm per fF
-xm3 outn outp latch vss sg13_lv_nmos w=20u l=0.13u ng=8
-xm4 outp outn latch vss sg13_lv_nmos w=20u l=0.13u ng=8
+xm8 outn outp latch vss sg13_lv_nmos w=20u l=0.13u ng=8
+xm9 outp outn latch vss sg13_lv_nmos w=20u l=0.13u ng=8
 
 * clock pair as the switched tails, driven rail to rail
-* No current source sits below them, because at 1.08 V the latch pair's gates are
-* only about 0.3 V below vdd. Each phase draws what its pair and the loads allow.
-xm5 track clkp vss vss sg13_lv_nmos w=32u l=0.13u ng=4
-xm6 latch clkn vss vss sg13_lv_nmos w=48u l=0.13u ng=8
+* No current source sits below the latch pair, because at 1.08 V its gates are only
+* about 0.35 V below vdd. Each phase draws what its pair and the loads allow.
+xm10 track clkp vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xm11 latch clkn vss vss sg13_lv_nmos w=48u l=0.13u ng=8
 
-* estimated output wiring, with 1 fF for the bottom plates of the neutralization caps
+* estimated wiring, with 1 fF a side for the bottom plates of the neutralization caps
+cwireap ap vss 2f
+cwirean an vss 2f
 cwirep outp vss 4f
 cwiren outn vss 4f
 .ends slicer
