@@ -41,7 +41,7 @@ coddp oddp 0 10f
 coddn oddn 0 10f
 
 .control
-save v(outp) v(outn) v(clkp) v(clkn) i(vsl) v(inpd) i(vsense) v(inpo) i(vsenseodd)
+save v(outp) v(outn) v(clkp) v(clkn) i(vsl) v(inp) v(inn) v(pb) v(nb) v(inpd) i(vsense) v(inpo) i(vsenseodd)
 
 * bisect the offset over +-60 mV in 12 steps, at the middle common mode
 * Each step starts from a fresh operating point in the tracking phase and reads the
@@ -101,6 +101,7 @@ alter @vclkn[pulse] = [ 0 $&supply 87.5p 25p 25p 75p 200p ]
 alter @vstepp[pwl] = [ 0 25m 330p 25m 350p -10m 530p -10m 550p 10m 730p 10m 750p -10m 930p -10m 950p 10m ]
 alter @vstepn[pwl] = [ 0 25m 330p 25m 350p -10m 530p -10m 550p 10m 730p 10m 750p -10m 930p -10m 950p 10m ]
 let worst = 0
+let kick_worst = 0
 let input_ff = 0
 let input_hold_ff = 0
 let case = 0
@@ -135,6 +136,14 @@ while case < 3
   let slowest = vecmax(delays)
   set slowest = $&slowest
 
+  * read the kickback at the input from 70 ps after each data edge, when the source has settled
+  * These windows hold a full reversal of the odd latch and the start of each hold here.
+  let steady = (time gt 420p) * (time lt 530p) + (time gt 620p) * (time lt 730p)
+  let steady = steady + (time gt 820p) * (time lt 930p) + (time gt 1020p)
+  let kick = abs((v(inp) - v(inn)) - (v(pb) - v(nb))) * steady
+  let kick_mv = 1e3 * vecmax(kick)
+  set kick_mv = $&kick_mv
+
   * read the supply current in each phase at the middle common mode
   meas tran track_avg avg i(vsl) from=1020p to=1090p
   meas tran hold_avg avg i(vsl) from=1120p to=1190p
@@ -158,9 +167,12 @@ while case < 3
   else
     echo "common mode vdd - $&drop_mv mV: a toggle of 20 mV was not resolved within the hold"
   end
-  echo "common mode vdd - $&drop_mv mV: input $tracking fF tracking, $holding fF holding"
+  echo "common mode vdd - $&drop_mv mV: input $tracking fF tracking, $holding fF holding, kickback $kick_mv mV"
   if $slowest > worst
     let worst = $slowest
+  end
+  if $kick_mv > kick_worst
+    let kick_worst = $kick_mv
   end
   if $tracking > input_ff
     let input_ff = $tracking
@@ -176,6 +188,16 @@ while case < 3
   let case = case + 1
 end
 
+* read the delay from the latch input to its output while tracking, at the middle common mode
+* The latch holds its input as it was about this long before the clock crossing.
+let level = supply - 0.35
+alter vcm dc = $&level
+ac lin 3 2.4g 2.6g
+let angle = phase((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let track_delay_ps = -1e12 * (angle[2] - angle[0]) / (2 * pi * 0.2e9)
+set track_delay_ps = $&track_delay_ps
+destroy all
+
 * print the worst case over the common-mode range
 let decision_ps = worst
 if decision_ps < 200
@@ -184,6 +206,8 @@ else
   echo "decision: a toggle of 20 mV was not resolved within the hold"
 end
 echo "input_ff = $&input_ff"
+echo "kickback_mv = $&kick_worst"
+echo "track_delay_ps = $track_delay_ps"
 echo "input_hold_ff = $&input_hold_ff"
 echo "supply_track_ma = $&supply_track_ma"
 echo "supply_hold_ma = $&supply_hold_ma"
