@@ -66,6 +66,21 @@ The input capacitance is nearly the same in both phases, because the preamplifie
 
 The latch holds its input as it was about 33 ps (tt) to 36 ps (slow corners) before the clock crossing, against about 21 to 24 ps for the first cut. A bench that places the clock crossing at the centre of the eye at the slicer input therefore samples that much early.
 
+The lane bench, run unchanged with this slicer (`signoff sim signoff/sawdex.toml lane`, and `benches/crossings.toml` for the crossings), gave these figures on the schematic.
+
+| Corner | errors | eye_height_mv | eye_width_ui | power_mw | start_offset_mv |
+|---|---|---|---|---|---|
+| tt | 0 | 190.9 | 0.846 | 40.63 | 3.33 |
+| ss_hot | 0 | 131.8 | 0.807 | 31.07 | 2.95 |
+| ss_cold | 0 | 171.9 | 0.815 | 30.48 | 3.52 |
+| ff_cold | 0 | 188.5 | 0.815 | 51.75 | 7.84 |
+| ff_hot_low | 0 | 107.5 | 0.821 | 36.07 | 3.91 |
+| ss_passives_bcs | 0 | 134.1 | 0.822 | 30.94 | 5.16 |
+| ff_passives_wcs | 0 | 254.3 | 0.812 | 50.58 | 5.12 |
+| ss_high_cold | 0 | 256.5 | 0.826 | 45.65 | 5.11 |
+
+The lane at 12.5 Gb/s made no error at tt either (eye 163.5 mV, 0.788 UI). With the slicers as load, the receive amplifier bench gives 7.6 GHz of bandwidth and a gain of 1.957 at tt.
+
 ## Design failures
 
 ### The first rail-clocked draft never regenerated
