@@ -23,8 +23,8 @@ xrp vdd outp vss rppd w=3u l=3.6u
 xrn vdd outn vss rppd w=3u l=3.6u
 
 * extra loads while tracking
-* They halve the load only while clkn is low, so the last decision is cleared
-* within the tracking phase while the hold keeps the full loop gain.
+* They lower the load to about 40% only while clkn is low, so the last decision
+* is cleared within the tracking phase while the hold keeps the full loop gain.
 xm4 sp clkn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2
 xm5 sn clkn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2
 xrtp sp outp vss rppd w=3u l=1u

@@ -16,7 +16,7 @@ Each tail is a clock device driven rail to rail, so the latch pair's source sits
 
 The preamplifier gives a gain of 1.6 to 2.3 ahead of the latch and moves the latch's tracking pair to its own output common mode, about vdd - 0.25 V, whatever the receive amplifier delivers. Because it is not clocked, its tail node does not move with the clock, so vbn carries no clock kickback.
 
-While tracking, the extra loads halve the latch's load resistance. The previous decision (about 0.85 V) then decays with about half the time constant, and the hold keeps the full load for its loop gain. The PMOS switches turn off just after the clock crossing.
+While tracking, the extra loads lower the latch's load resistance to about 40%, from about 360 ohm to 130 to 155 ohm. The previous decision (about 0.85 V) then decays with a time constant of 10 to 12 ps instead of about 29 ps, and the hold keeps the full load for its loop gain. The PMOS switches turn off just after the clock crossing.
 
 Two sets of cmim capacitors neutralize the gate-drain overlap of the two input pairs. Each capacitor joins an input to the output that moves in phase with it. They cancel the kickback of a full reversal at the start of tracking and most of the Miller part of the input capacitance.
 
