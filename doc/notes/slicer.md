@@ -79,7 +79,7 @@ The lane bench, run unchanged with this slicer (`signoff sim signoff/sawdex.toml
 | ff_passives_wcs | 0 | 254.3 | 0.812 | 50.58 | 5.12 |
 | ss_high_cold | 0 | 256.5 | 0.826 | 45.65 | 5.11 |
 
-The lane at 12.5 Gb/s made no error at tt either (eye 163.5 mV, 0.788 UI). With the slicers as load, the receive amplifier bench gives 7.6 GHz of bandwidth and a gain of 1.957 at tt.
+The lane at 12.5 Gb/s made no error at tt either (eye 163.5 mV, 0.788 UI). With these slicers as load, the receive amplifier bench of this tree gives 7.6 GHz of bandwidth at tt and 7.2 to 7.9 GHz over the four corners, against 5.4 GHz with the first cut.
 
 ## Design failures
 
