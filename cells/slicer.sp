@@ -1,33 +1,58 @@
-* CML latch slicer
+* CML latch slicer with preamplifier
 .subckt slicer vdd vss inp inn clkp clkn outp outn vbn
 
-* loads, about 320 ohm, for a held swing near 550 mV at tt
-* Kept low so that the tracking phase clears the previous decision within 100 ps.
-xrp vdd outp vss rppd w=3u l=3.4u
-xrn vdd outn vss rppd w=3u l=3.4u
+* preamplifier loads, about 650 ohm
+xrap vdd ap vss rppd w=3u l=7.5u
+xran vdd an vss rppd w=3u l=7.5u
 
-* tracking pair, 4.8 um2 a device for 2.5 mV of pair offset
-* At l=0.2u the halo implant raises the threshold less than at 0.13u, which buys headroom
-* at the vdd - 0.4 V input common mode.
-xm1 outn inp track vss sg13_lv_nmos w=24u l=0.2u ng=6
-xm2 outp inn track vss sg13_lv_nmos w=24u l=0.2u ng=6
+* preamplifier pair, 2.1 um2 a device for about 26 fF a side at the input
+xm1 an inp ptail vss sg13_lv_nmos w=16u l=0.13u ng=8
+xm2 ap inn ptail vss sg13_lv_nmos w=16u l=0.13u ng=8
 
-* latch pair, minimum length for the most gm per fF of node load
-xm3 outn outp latch vss sg13_lv_nmos w=16u l=0.13u ng=4
-xm4 outp outn latch vss sg13_lv_nmos w=16u l=0.13u ng=4
+* preamplifier tail, ten fingers of the bias reference for 1 mA
+* It runs in triode at the bottom of the input common-mode range at 1.08 V, which
+* lowers the gain there but leaves the decision inside the hold.
+xm3 ptail vbn vss vss sg13_lv_nmos w=100u l=0.5u ng=10
 
-* clock switches, operated in triode
-* The low clock level sits only about 0.45 V above the tail, so neither switch turns fully
-* off. They are kept narrow to hold the leakage of the off side near 30 uA.
-xm5 track clkp tail vss sg13_lv_nmos w=16u l=0.13u ng=4
-xm6 latch clkn tail vss sg13_lv_nmos w=14u l=0.13u ng=4
+* preamplifier neutralization, each input to its in-phase output
+xc1 inp ap cap_cmim w=2.2u l=2.2u
+xc2 inn an cap_cmim w=2.2u l=2.2u
 
-* tail from vbn
-* The tail sits at 0.04 to 0.1 V at tt and ss, below saturation, so it is sized for about
-* 1.6 mA there rather than by the mirror ratio (2.4 mA when saturated, as at ff).
-xm7 tail vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=48
+* latch loads, about 360 ohm
+xrp vdd outp vss rppd w=3u l=3.6u
+xrn vdd outn vss rppd w=3u l=3.6u
 
-* estimated output wiring, 3 fF a side
-cwirep outp vss 3f
-cwiren outn vss 3f
+* extra loads while tracking
+* They lower the load to about 40% only while clkn is low, so the last decision
+* is cleared within the tracking phase while the hold keeps the full loop gain.
+xm4 sp clkn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2
+xm5 sn clkn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2
+xrtp sp outp vss rppd w=3u l=1u
+xrtn sn outn vss rppd w=3u l=1u
+
+* tracking pair
+xm6 outn ap track vss sg13_lv_nmos w=12u l=0.13u ng=8
+xm7 outp an track vss sg13_lv_nmos w=12u l=0.13u ng=8
+
+* latch kickback neutralization, each preamplifier output to its in-phase latch output
+* The full-swing reversal at the start of tracking couples back through the tracking
+* pair's gate-drain overlap. These cancel it differentially.
+xc3 ap outp cap_cmim w=2.2u l=2.2u
+xc4 an outn cap_cmim w=2.2u l=2.2u
+
+* latch pair, minimum length for the most gm per fF
+xm8 outn outp latch vss sg13_lv_nmos w=20u l=0.13u ng=8
+xm9 outp outn latch vss sg13_lv_nmos w=20u l=0.13u ng=8
+
+* clock pair as the switched tails, driven rail to rail
+* No current source sits below the latch pair, because at 1.08 V its gates are only
+* about 0.35 V below vdd. Each phase draws what its pair and the loads allow.
+xm10 track clkp vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xm11 latch clkn vss vss sg13_lv_nmos w=48u l=0.13u ng=8
+
+* estimated wiring, with 1 fF a side for the bottom plates of the neutralization caps
+cwireap ap vss 2f
+cwirean an vss 2f
+cwirep outp vss 4f
+cwiren outn vss 4f
 .ends slicer
