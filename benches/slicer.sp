@@ -15,15 +15,18 @@ vclkn ckns 0 pulse(0 {vdd} 87.5p 25p 25p 75p 200p)
 rclkp ckps clkp 50
 rclkn ckns clkn 50
 
-* inputs from the receive amplifier, 150 ohm loads and about 40 fF of its own a side
+* receive amplifier at its operating point, whose output sets the input common mode
+xamp vdd 0 vbrx vcm vcm vcm vcm ampp ampn rx_amp
+
+* inputs from the receive amplifier, 210 ohm loads and about 40 fF of its own a side
 * voffp and voffn carry the searched offset, vstepp and vstepn the data of the timing runs.
-vcm cm 0 {vdd-0.35}
+vcm cm 0 {vdd-0.4}
 voffp pa cm dc 0
 vstepp pb pa dc 0 ac 0.5 pwl(0 0 1n 0)
 voffn cm na dc 0
 vstepn na nb dc 0 ac 0.5 pwl(0 0 1n 0)
-rinp pb inp 150
-rinn nb inn 150
+rinp pb inp 210
+rinn nb inn 210
 campp inp 0 40f
 campn inn 0 40f
 
@@ -41,7 +44,18 @@ coddp oddp 0 10f
 coddn oddn 0 10f
 
 .control
-save v(outp) v(outn) v(clkp) v(clkn) i(vsl) v(inp) v(inn) v(pb) v(nb) v(inpd) i(vsense) v(inpo) i(vsenseodd)
+save v(ampp) v(ampn) v(outp) v(outn) v(clkp) v(clkn) i(vsl) v(inp) v(inn) v(pb) v(nb) v(inpd) i(vsense) v(inpo) i(vsenseodd)
+
+* take the input common mode from the receive amplifier's output at this corner
+op
+let amp_cm = (v(ampp) + v(ampn)) / 2
+let amp_drop = supply - amp_cm
+let amp_drop_mv = 1e3 * amp_drop
+echo "amp_drop_mv = $&amp_drop_mv"
+set amp_cm = "$&amp_cm"
+set amp_drop = "$&amp_drop"
+alter vcm dc = $amp_cm
+destroy all
 
 * bisect the offset over +-60 mV in 12 steps, at the middle common mode
 * Each step starts from a fresh operating point in the tracking phase and reads the
@@ -96,8 +110,8 @@ alter @vclkn[pulse] = [ 0 $&supply 87.5p 25p 25p 75p 200p ]
 
 * drive 50 mV for two cycles, then toggle +-20 mV about the offset every cycle
 * The toggle is the smallest eye that the lane must resolve, and each decision follows
-* a full-swing decision of the other sign. It runs at vdd - 0.45 V, vdd - 0.35 V and
-* vdd - 0.25 V of input common mode, the range of the receive amplifier's output.
+* a full-swing decision of the other sign. It runs at the receive amplifier's output
+* common mode and 40 mV to either side, three sigma of its spread over mismatch.
 alter @vstepp[pwl] = [ 0 25m 330p 25m 350p -10m 530p -10m 550p 10m 730p 10m 750p -10m 930p -10m 950p 10m ]
 alter @vstepn[pwl] = [ 0 25m 330p 25m 350p -10m 530p -10m 550p 10m 730p 10m 750p -10m 930p -10m 950p 10m ]
 let worst = 0
@@ -106,7 +120,7 @@ let input_ff = 0
 let input_hold_ff = 0
 let case = 0
 while case < 3
-  let drop = 0.45 - 0.1 * case
+  let drop = $amp_drop + 0.04 - 0.04 * case
   let drop_mv = 1e3 * drop
   let level = supply - drop
   alter vcm dc = $&level
@@ -190,8 +204,7 @@ end
 
 * read the delay from the latch input to its output while tracking, at the middle common mode
 * The latch holds its input as it was about this long before the clock crossing.
-let level = supply - 0.35
-alter vcm dc = $&level
+alter vcm dc = $amp_cm
 ac lin 3 2.4g 2.6g
 let angle = phase((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let track_delay_ps = -1e12 * (angle[2] - angle[0]) / (2 * pi * 0.2e9)
