@@ -46,8 +46,8 @@ xm2 drain2 gate source vss sg13_lv_nmos w=40u l=0.5u ng=4
 xrset source vss vss rppd w=2u l=8.2u
 
 * cascode on vcm
-* It holds drain2 near the tail voltage, so the supply moves the core current by
-* about 2% instead of 6%.
+* It holds drain2 near the tail voltage. The core current still moves by about 6%
+* from 1.08 to 1.32 V at tt, through vcm and the PMOS mirror's drain voltage.
 xm2c pgate vcm drain2 vss sg13_lv_nmos w=40u l=0.2u ng=4
 
 * PMOS mirror, long for a steady ratio over the supply range

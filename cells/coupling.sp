@@ -6,7 +6,7 @@
 * uncascoded inputs carry Miller charge, so about a quarter of the signal is lost in the divider.
 * The bottom plate (MINUS) faces the bridge, whose low source impedance swamps
 * its substrate parasitic. The top plate (PLUS) faces the gate node, which sits
-* on 8 kohm and would otherwise pick up substrate noise.
+* on 5 kohm and would otherwise pick up substrate noise.
 xcap gap ap cap_cmim w=26u l=26u
 xcan gan an cap_cmim w=26u l=26u
 xcbp gbp bp cap_cmim w=26u l=26u

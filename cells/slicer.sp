@@ -5,13 +5,15 @@
 xrap vdd ap vss rppd w=3u l=7.5u
 xran vdd an vss rppd w=3u l=7.5u
 
-* preamplifier pair, 2.1 um2 a device for about 26 fF a side at the input
-xm1 an inp ptail vss sg13_lv_nmos w=16u l=0.13u ng=8
-xm2 ap inn ptail vss sg13_lv_nmos w=16u l=0.13u ng=8
+* preamplifier pair, 4 um2 a device for the offset, about 40 fF a side at the input
+* At l 0.2 um the halo implant adds less mismatch and less threshold than at 0.13 um,
+* which leaves the preamplifier tail more headroom.
+xm1 an inp ptail vss sg13_lv_nmos w=20u l=0.2u ng=8
+xm2 ap inn ptail vss sg13_lv_nmos w=20u l=0.2u ng=8
 
 * preamplifier tail, ten fingers of the bias reference for 1 mA
-* It runs in triode at the bottom of the input common-mode range at 1.08 V, which
-* lowers the gain there but leaves the decision inside the hold.
+* At 1.08 V it runs in triode over the whole input common-mode range, which lowers
+* the preamplifier's gain but leaves the decision inside the hold at the corners.
 xm3 ptail vbn vss vss sg13_lv_nmos w=100u l=0.5u ng=10
 
 * preamplifier neutralization, each input to its in-phase output
