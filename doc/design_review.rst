@@ -99,9 +99,9 @@ second one.
    * - With the predriver's high level at VDD, the on device of the output
        pair can leave saturation where its threshold is low.
      - moderate
-     - Shift the predriver's levels down with a common load resistor, and
-       print the on device's drain and gate levels.
-     - tx bench at ff_cold and ss_cold
+     - The predriver's loads now go straight to vdd with 0.44 V of swing,
+       and the on device's margin above saturation is an own row.
+     - driver bench, own row tx_on_saturation at every corner
    * - Each receive pair that senses A+ against A- sees the whole launch
        (about 360 mV with a far-end wave on top) and steers fully, so the
        wanted 106 mV difference is lost in the pairs. The echo row still
@@ -119,5 +119,125 @@ second one.
        on B, or an LVS mismatch, would pass every row on the schematic.
      - serious
      - A configuration of kind analog for txcore, with DRC, LVS and
-       extraction, and the lane and port benches on its extracted netlist.
-     - not built yet, listed in the pending list
+       extraction, and the lane, lane12g5, port and tx benches on its
+       extracted netlist.
+     - ``signoff run signoff/txcore.toml`` (DRC, LVS, core_launch), and the
+       lane and port rows of ``signoff run signoff/sawdex.toml``
+
+Review of the first cut
+-----------------------
+
+The first cut was read as at a design review, with every block's operating
+points at the worst corners and the measurement code against independent
+known answers. Each row below gives the case as it was found and what the
+second cut does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - The slicer's tail sits 139 to 169 mV below saturation at ss_hot, so
+       the latch's loop gain is 1.44 and a 20 mV input is not decided within
+       the 100 ps hold. Resizing the latch does not reach it.
+     - serious
+     - The latch now has no current source under it. Its clock pair, driven
+       rail to rail, is the switched tail, and a resistor-loaded
+       preamplifier sits in front with neutralisation capacitors.
+     - slicer bench, own row slicer_decision at every corner, at the
+       receive amplifier's output common mode and 40 mV to either side
+   * - The receive amplifier's stack of load, cascode, input and tail needs
+       1.07 V, so at ss_hot the inputs and tails leave saturation and the
+       gain falls to 1.742.
+     - serious
+     - The cascodes are gone. Both input pairs share rppd loads of about
+       210 ohm, and vcm comes from a replica of one input finger over an
+       rppd in the bias cell.
+     - rxamp bench, own row rx_saturation (at least 50 mV) and rx_gain at
+       every corner, and ``make crossings``
+   * - The bias reference used 5 um fingers and the tails 10 um ones, so every
+       tail ran 12% high, and a fixed reference current let the launch and
+       the gain leave their rows at the crossings of the ranges.
+     - serious
+     - Every mirror now uses the 10/0.5 um finger. The receive tails take
+       60% of their current from a constant-gm core on an rppd, and the
+       rest from the bench current. The driver's launch stays within its row
+       at the crossings without a tracking current.
+     - bias bench, own rows bias_loop_gain and bias_startup at every corner,
+       and ``make crossings`` for launch and rx_gain
+   * - The predriver's 0.305 V swing leaves 8.5% of the tail in the off
+       output device at ss_hot, and the output tail is 28 mV below
+       saturation there. The predriver draws 9.97 mA.
+     - moderate
+     - A 0.44 V predriver swing, a 360 um output pair and a 7 mA predriver.
+       The driver's own bench measures the operating points in each data
+       state. The output resistance step between the data states is under
+       5% at every corner, while the on device's own output resistance stays
+       near 130 ohm (three attempts in the driver's notes).
+     - driver bench, own rows tx_off_share, tx_rout_step, tx_tail_headroom
+       and tx_on_saturation at every corner
+   * - The tx, rxamp and coupling benches held the slicer clocks still, and
+       the slicer bench read its swing in a hold that was still regenerating.
+     - moderate
+     - Every block bench now runs the slicers' clocks rail to rail at 5 GHz
+       through 50 ohm, and the slicer bench reads its swing after a 1 ns
+       hold.
+     - tx, rxamp, coupling and slicer benches
+   * - The two slicers add 93 fF a side to the receive amplifier's output,
+       which limits its bandwidth to 5.4 GHz against the plan's 7 GHz.
+     - moderate
+     - Each slicer now loads about 40 fF a side. The uncascoded amplifier
+       carries two input drains a side, so its bandwidth is still under
+       7 GHz. It is listed as unmet.
+     - rxamp bench, bandwidth_ghz at every corner
+   * - The isolation, eye, error and data-reading code returned a wrong
+       figure for a short sweep, a cut record, a column array and a cut last
+       line.
+     - moderate
+     - Each case is refused with an error, and each has a known-answer test.
+     - pytest
+   * - The lane's record ended a fixed 13 bits after the launch, and its eye
+       rows came from the pass whose errors were not counted.
+     - low
+     - The record's tail follows the line's delay, and every lane row comes
+       from the pass whose errors are counted.
+     - lane bench
+
+Review of the slicer and bias changes
+-------------------------------------
+
+The new slicer and the constant-gm receive bias were read by a reviewer who
+had only the specification and the changed circuits, and who simulated them
+on the schematic at the corners, at the crossings and at five more corners
+inside the ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - The slicer's offset sigma at tt is 6.56 mV over 30 samples, above the
+       6 mV row. The gain ahead of the latch is only about 1.2, because the
+       extra tracking loads cut it, so the latch pair's mismatch reaches the
+       input almost whole.
+     - serious
+     - The preamplifier pair went from 16/0.13 um to 20/0.2 um, which gives
+       5.02 mV.
+     - slicer bench, slicer_offset at tt with 30 samples
+   * - At ss_hot the latch reaches half swing 94 ps into the hold, and at
+       ss, 1.08 V, 100 C with bcs passives it does not decide a 20 mV toggle
+       at all. The preamplifier's tail is in deep triode at 1.08 V.
+     - moderate
+     - SLICER_SLOW_FIX
+     - slicer bench at every corner, and at the crossing ss_hot_bcs of
+       ``make crossings``
+   * - rx_saturation is 45.6 mV at ss, 1.08 V, 100 C with bcs passives, on
+       the bias core's M2.
+     - low
+     - None yet. M2 is still saturated. The case is listed as unmet at that
+       crossing.
+     - ``make crossings`` (rxamp at ss_hot_bcs)
+   * - The comment on the core's cascode claimed that it held the supply's
+       effect on the core current to 2%. It is 5.8% from 1.08 to 1.32 V at
+       tt.
+     - low
+     - The comment now gives the measured figure.
+     - review's own supply sweep of the bias cell

@@ -11,3 +11,23 @@ The first start-offset measurement averaged, over the first ten far-end bits, ea
 ## Slicer outputs by their top-level names
 
 The first run failed because the bench saved the slicer outputs as inner nets of the end (`xnear.rxep`), while they are ports wired to top-level nets (`near_rxep`). ngspice reported the missing vector and the bench stopped with an error, as it must.
+
+## Run time on the extracted core
+
+Magic extracts every finger of txcore as its own transistor, so each end holds about 400 transistors in place of 10 in the core. At tt the two passes took 4 min 33 s in all (`signoff sim signoff/sawdex.toml lane --corner tt`, one thread), and at ss_hot 2 min 16 s and 2 min 51 s a pass. Each pass stays under the 10 minutes that the plan allows.
+
+## Sampling one tracking delay late
+
+With the new slicer the lane made 2 errors at ss_hot on the extracted core, although the near end's eye was open by 144 mV and 0.615 UI. The latch holds its input as it was about 33 ps (30 to 36 ps over the corners on the slicer bench) before the clock crossing, and the second pass placed the crossing at the eye centre, so it sampled a third of a bit early. The second pass now places the crossing 33 ps after the eye centre, where a recovered clock would settle, and reads the slicer outputs that much later. The same run then made no error, with 139.6 mV and 0.614 UI.
+
+## Start offset after the receive changes
+
+The start offset at tt rose above the own row's 5 mV once the receive amplifier lost its cascodes and the coupling capacitors grew to 1 pF. Three designs were run at tt on the extracted core:
+
+| Design | Near-end start offset |
+|---|---|
+| first preamplifier (16/0.13 um pair) | 5.17 mV |
+| present preamplifier (20/0.2 um pair) | 5.06 mV |
+| the same with 4 kohm coupling resistors in place of 5 kohm | 5.25 mV |
+
+The far end stays under 1 mV. The offset is read before the first far-end bit, 6.5 bits after the near end has started to transmit, so it holds the low-frequency echo of the near end's own first symbols, which the bridge balances less well below 1 GHz. It is listed as unmet.
