@@ -5,81 +5,73 @@ The slicer is `slicer` in `cells/slicer.sp`, a CML latch behind a resistively lo
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | input | receive amplifier output, common mode vdd - 0.45 V to vdd - 0.25 V |
+| inp, inn | input | receive amplifier output, common mode vdd - 0.58 V to vdd - 0.27 V over the corners |
 | clkp, clkn | input | rail-to-rail half-rate clock through 50 ohm. Tracking while clkp is high |
-| outp, outn | output | held decision, about 0.8 to 1 V differential once settled |
+| outp, outn | output | held decision, about 0.83 to 1.14 V differential once settled |
 | vbn | input | gate line from the bias mirror, for the preamplifier tail |
 
 ## How it works
 
-Each tail is a clock device driven rail to rail, so the latch pair's source sits within about 40 mV of vss in the hold. A current source below it would take 0.1 to 0.15 V that the latch does not have at 1.08 V, since its gates sit at the output common mode, about 0.35 V below vdd. Each phase therefore draws what its pair and its loads allow, which is why the current rises at the fast corners.
+Each latch tail is a clock device driven rail to rail, so the latch pair's source sits within about 40 mV of vss in the hold. A current source below it would take 0.1 to 0.15 V that the latch does not have at 1.08 V, since its gates sit at the output common mode, about 0.35 V below vdd. Each phase therefore draws what its pair and its loads allow, which is why the current rises at the fast corners.
 
-The preamplifier gives a gain of 1.6 to 2.3 ahead of the latch and moves the latch's tracking pair to its own output common mode, about vdd - 0.25 V, whatever the receive amplifier delivers. Because it is not clocked, its tail node does not move with the clock, so vbn carries no clock kickback.
+The preamplifier moves the latch's tracking pair to its own output common mode, about vdd - 0.43 V at tt, whatever the receive amplifier delivers. Its 870 ohm loads are sized for the slow corners at 1.08 V. There the pair needs about 0.5 V of Vgs at the bottom of the input range, so the mirrored tail sits in triode with about 70 mV across it and passes only about half of its 1 mA. The loads still give a gain near 1.9 at ss, 1.08 V, 100 C with bcs passives. Because the preamplifier is not clocked, its tail node does not move with the clock, so vbn carries no clock kickback.
 
-While tracking, the extra loads lower the latch's load resistance to about 40%, from about 360 ohm to 130 to 155 ohm. The previous decision (about 0.85 V) then decays with a time constant of 10 to 12 ps instead of about 29 ps, and the hold keeps the full load for its loop gain. The PMOS switches turn off just after the clock crossing.
+While tracking, the extra loads lower the latch's load resistance so that the previous decision (about 0.85 V) decays within the tracking phase, and the hold keeps the full load for its loop gain. The PMOS switches turn off just after the clock crossing. They are 14 um wide because their drain junctions hang on the outputs through the 87 ohm resistors during the hold, where they slow the regeneration.
 
-Two sets of cmim capacitors neutralize the gate-drain overlap of the two input pairs. Each capacitor joins an input to the output that moves in phase with it. They cancel the kickback of a full reversal at the start of tracking and most of the Miller part of the input capacitance.
+Two sets of cmim capacitors neutralize the gate-drain overlap of the two input pairs. Each capacitor joins an input to the output that moves in phase with it. They cancel the kickback of a full reversal at the start of tracking and most of the Miller part of the input capacitance. The input pair's capacitors are about 12 fF, slightly above the pair's overlap, because the preamplifier's gain otherwise left 1 to 2 fF of Miller capacitance at the input.
 
 ## Testbench
 
-`benches/slicer.sp` drives the slicer from a 150 ohm source with 40 fF a side, which stands in for the receive amplifier, and loads each output with 10 fF. A second slicer on the other clock phase shares the inputs, as in the lane end. The clock is a rail-to-rail trapezoid with 25 ps edges through 50 ohm.
+`benches/slicer.sp` drives the slicer through 210 ohm with 40 fF a side, which stands in for the receive amplifier, and loads each output with 10 fF. The input common mode is taken from the receive amplifier's operating point at each corner. A second slicer on the other clock phase shares the inputs, as in the lane end. The clock is a rail-to-rail trapezoid with 25 ps edges through 50 ohm.
 
-The bench first finds the input offset by bisection. It then holds the latch for 1 ns after a 50 mV input and reads the settled swing. The decision run drives 50 mV for two cycles, then toggles by 20 mV about the offset every cycle, so each decision follows a full-swing decision of the other sign. A decision is timed from the clock crossing to half the settled swing, at vdd - 0.45 V, vdd - 0.35 V and vdd - 0.25 V of input common mode, and the slowest is printed.
+The bench first finds the input offset by bisection. It then holds the latch for 1 ns after a 50 mV input and reads the settled swing. The decision run drives 50 mV for two cycles, then toggles by 20 mV about the offset every cycle, so each decision follows a full-swing decision of the other sign. A decision is timed from the clock crossing to half the settled swing. It must come within the 100 ps hold. The run is repeated at the receive amplifier's common mode and 40 mV to either side, and the slowest is printed.
 
 | Figure | Meaning |
 |---|---|
-| offset_mv | input offset, signed, at vdd - 0.35 V |
+| amp_drop_mv | receive amplifier output common mode below vdd |
+| offset_mv | input offset, signed, at the receive amplifier's common mode |
 | swing_mv | differential output after 1 ns of hold |
 | swing_90ps_mv | the same, 90 ps into the hold |
 | decision_ps | slowest decision over the common-mode range |
 | input_ff, input_hold_ff | input capacitance a side at 5 GHz while tracking and while holding, largest over the range |
 | kickback_mv | largest difference between the input and its source, read from 70 ps after each data edge |
 | track_delay_ps | group delay from the input to the output at 2.5 GHz while tracking |
-| supply_track_ma, supply_hold_ma, supply_ma | supply current in each phase and over a cycle, at vdd - 0.35 V |
+| supply_track_ma, supply_hold_ma, supply_ma | supply current in each phase and over a cycle, at the middle common mode |
 
-Run it with `signoff sim signoff/sawdex.toml slicer --corner tt --samples 0`. The offset row needs `--samples 30`.
+Run it with `signoff sim signoff/sawdex.toml slicer --corner tt --samples 0`. The offset row needs `--samples 30`. The crossings of the specification's ranges run with `signoff sim benches/crossings.toml slicer --samples 0`.
 
 ## Results
 
-From `signoff sim benches/crossings.toml slicer --samples 0`, on the schematic. The crossing configuration includes the four corners of the specification.
+From `signoff sim benches/crossings.toml slicer --samples 0 -j 2`, on the schematic. The crossing configuration includes the four corners of the specification. The slicer decision row (at most 100 ps) is met at all nine.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | ss_high_cold |
-|---|---|---|---|---|---|---|---|---|
-| decision_ps | 49.5 | 90.5 | 76.5 | 34 | 69 | 86.5 | 30.5 | 41 |
-| swing_mv | 929 | 829 | 855 | 922 | 797 | 813 | 954 | 1028 |
-| swing_90ps_mv | 908 | 591 | 689 | 946 | 716 | 615 | 982 | 1034 |
-| input_ff | 27.3 | 25.7 | 26.3 | 29.1 | 28.0 | 26.7 | 28.6 | 26.4 |
-| input_hold_ff | 27.3 | 25.6 | 26.1 | 29.2 | 28.0 | 26.7 | 28.5 | 26.3 |
-| kickback_mv | 0.14 | 0.43 | 0.44 | 0.42 | 0.35 | 0.21 | 0.36 | 0.58 |
-| track_delay_ps | 32.7 | 36.1 | 36.2 | 29.9 | 30.6 | 32.0 | 33.8 | 34.7 |
-| supply_ma | 3.65 | 2.39 | 2.34 | 5.19 | 3.33 | 2.46 | 4.77 | 3.98 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | ss_high_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|---|---|
+| amp_drop_mv | 409 | 473 | 329 | 412 | 537 | 313 | 438 | 366 | 464 |
+| decision_ps | 45 | 80 | 67.5 | 31 | 60.5 | 68 | 29 | 38.5 | 83.5 |
+| swing_mv | 1014 | 884 | 952 | 1017 | 833 | 918 | 1069 | 1135 | 855 |
+| swing_90ps_mv | 961 | 716 | 777 | 1023 | 781 | 759 | 1059 | 1088 | 671 |
+| input_ff | 43.9 | 41.7 | 43.2 | 46.0 | 43.5 | 43.1 | 45.9 | 43.2 | 41.0 |
+| input_hold_ff | 43.6 | 41.4 | 42.9 | 45.8 | 43.3 | 42.9 | 45.6 | 42.8 | 40.8 |
+| kickback_mv | 1.86 | 1.34 | 1.60 | 3.15 | 2.65 | 2.23 | 1.67 | 1.76 | 2.01 |
+| track_delay_ps | 42.8 | 46.5 | 45.3 | 39.6 | 41.5 | 41.7 | 43.4 | 44.5 | 42.8 |
+| supply_ma | 3.65 | 2.46 | 2.47 | 5.12 | 3.39 | 2.68 | 4.57 | 3.91 | 2.64 |
 
-The slowest decision is always at the bottom of the common-mode range, vdd - 0.45 V, where the preamplifier tail is in triode. At ss_hot the decisions take 90.5, 85.5 and 84.5 ps from the bottom to the top of the range.
+At the hot corners the slowest decision is at the bottom of the common-mode range, where the preamplifier tail is deepest in triode. At ss_hot_bcs the decisions take 83.5, 81.5 and 80.5 ps from the bottom to the top of the range. Elsewhere the three differ by 1.5 ps or less.
 
-Over 30 mismatch samples at tt the offset has a sigma of 4.50 mV, against the specification's 6 mV. The decision time over the same samples stays between 48.5 and 50.5 ps.
+Over 30 mismatch samples at tt the offset has a sigma of 4.45 mV (5.02 mV for the previous version), against the specification's 6 mV, and the decisions take 44 to 46.5 ps. Mismatch runs of 30 samples at the two slow hot corners resolved every toggle, as listed below. Their offset sigma is not a row, because the specification holds the offset at tt.
+
+| Corner | decision_ps over 30 samples | offset sigma |
+|---|---|---|
+| ss_hot | 78.5 to 83 | 5.16 mV |
+| ss_hot_bcs | 81.5 to 85.5 | 5.76 mV |
 
 ## Effects on the lane
 
-Each slicer draws 3.65 mA at tt, against about 1.9 mA for the first cut, so one end draws about 4 mW more.
+Each slicer draws 3.65 mA at tt, the same as the previous version, so the power of one end is unchanged.
 
-The input capacitance is nearly the same in both phases, because the preamplifier isolates the latch. The two slicers together load each receive amplifier output with about 53 fF, against 93 fF for the first cut.
+The two slicers together load each receive amplifier output with about 88 fF at tt and 92 fF at ff_cold.
 
-The latch holds its input as it was about 33 ps (tt) to 36 ps (slow corners) before the clock crossing, against about 21 to 24 ps for the first cut. A bench that places the clock crossing at the centre of the eye at the slicer input therefore samples that much early.
-
-The lane bench, run unchanged with this slicer (`signoff sim signoff/sawdex.toml lane`, and `benches/crossings.toml` for the crossings), gave these figures on the schematic.
-
-| Corner | errors | eye_height_mv | eye_width_ui | power_mw | start_offset_mv |
-|---|---|---|---|---|---|
-| tt | 0 | 190.9 | 0.846 | 40.63 | 3.33 |
-| ss_hot | 0 | 131.8 | 0.807 | 31.07 | 2.95 |
-| ss_cold | 0 | 171.9 | 0.815 | 30.48 | 3.52 |
-| ff_cold | 0 | 188.5 | 0.815 | 51.75 | 7.84 |
-| ff_hot_low | 0 | 107.5 | 0.821 | 36.07 | 3.91 |
-| ss_passives_bcs | 0 | 134.1 | 0.822 | 30.94 | 5.16 |
-| ff_passives_wcs | 0 | 254.3 | 0.812 | 50.58 | 5.12 |
-| ss_high_cold | 0 | 256.5 | 0.826 | 45.65 | 5.11 |
-
-The lane at 12.5 Gb/s made no error at tt either (eye 163.5 mV, 0.788 UI). With these slicers as load, the receive amplifier bench of this tree gives 7.6 GHz of bandwidth at tt and 7.2 to 7.9 GHz over the four corners, against 5.4 GHz with the first cut.
+The latch holds its input as it was about 40 ps (ff_cold) to 47 ps (ss_hot) before the clock crossing. At tt this is 43 ps, against 35 ps for the previous version, from the higher preamplifier loads and the larger latch pair. The lane bench places each clock crossing 33 ps after the eye centre, so it now samples about 10 ps early at tt. The lane bench has not been run with this version.
 
 ## Design failures
 
@@ -96,3 +88,23 @@ With the clock devices as tails, a 12/0.25 um tracking pair, a 20 um latch pair 
 With neutralization, a 16/0.13 um tracking pair and 300 ohm loads, the latch decided in 65.5 ps at tt but not at ss_hot, nor at vdd - 0.45 V at ss_cold and ss_passives_bcs. At ss_hot the output reached only 194 to 385 mV of the 409 mV needed 100 ps after the crossing. Two causes add up there. The previous decision decays with the load's time constant of about 27 ps, so at the bottom of the common-mode range the 20 mV input barely outweighs it at the crossing. The hold regenerates with a time constant near 30 ps, because the latch pair's gates sit only 0.3 to 0.35 V below vdd, and its 0.46 V threshold at 0.13 um and 100 C leaves about 0.2 V of overdrive. A wider latch pair adds about 2.9 fF a side for each 0.29 mS, so resizing does not get the time constant much below 25 ps. A CML output buffer after the latch, which kept the 10 fF load off the latch, reached 104 to 107 ps on three of the four decisions at ss_hot and did not resolve the fourth.
 
 The fix adds the preamplifier, which raises the signal at the crossing, and the extra loads while tracking, which clear the previous decision. Without the preamplifier the extra loads alone brought the output at ss_hot to 0.69 of half the swing at 100 ps.
+
+### No decision at the slow hot corner with bcs passives
+
+At ss, 1.08 V, 100 C with bcs passives (ss_hot_bcs in `benches/crossings.toml`), the previous version, with 650 ohm preamplifier loads, 20 um PMOS switches, a 20 um latch pair and a 48 um hold clock device, resolved no 20 mV toggle within the hold at any of the three common modes. At ss_hot it took 90 ps. The preamplifier tail was in triode at about 70 mV and passed about half its current, so the preamplifier's gain fell to about 1.4, and the bcs latch loads lowered the loop gain. The latch output at the clock crossing was about 19 mV and reached 319 mV of the 387 mV needed when the hold ended.
+
+These changes were tried in turn at ss_hot_bcs and tt.
+
+| Change | ss_hot_bcs decision_ps | tt decision_ps | tt track_delay_ps |
+|---|---|---|---|
+| previous version | not resolved | 49.5 | 35.1 |
+| preamplifier loads 870 ohm | not resolved at the bottom common mode, 95.5 and 94 above | 49.5 | 38.7 |
+| preamplifier loads 1080 ohm | 95 | 51 | 40.9 |
+| and PMOS switches 10 um | 89 | 48 | 43.3 |
+| and hold clock device 64 um | 86.5 | 46.5 | 43.3 |
+| and latch pair 28 um | 82.5 | 48 | 46.0 |
+| preamplifier loads back to 870 ohm | 84 | 46 | 43.9 |
+| and PMOS switches 14 um | 83.5 | 46 | 42.4 |
+| and input neutralization 12 fF | 83 | 45 | 42.7 |
+
+A 16 um or 9 um tracking pair, a 36 um latch pair, weaker extra loads, and a 0.7 mA tail with 1.2 kohm loads were no faster. The last row is the design. The preamplifier tail stays in triode at 1.08 V, because an NMOS pair at the bottom of the input range leaves it no more room at the current that the gain needs.
