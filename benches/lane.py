@@ -23,7 +23,7 @@ FAR_AHEAD = 65
 LEAD_BITS = 4
 GUARD_BITS = 4
 READ_AFTER = 0.85
-APERTURE = 33e-12
+APERTURE = 43e-12
 ENDS = ("near", "far")
 SAVED = ["v(xnear.outp)", "v(xnear.outn)", "v(xfar.outp)", "v(xfar.outn)",
          "v(near_rxep)", "v(near_rxen)", "v(near_rxop)", "v(near_rxon)",
@@ -176,7 +176,7 @@ def main():
     # clock the slicers at the eye centres and count every bit
     # Placing the clocks from the first pass stands in for the clock recovery that the lane does not have.
     print("pass 2: slicers clocked at the eye centres found in pass 1, in place of clock recovery", flush=True)
-    # A latch holds its input as it was one tracking delay before the clock crossing (30 to 36 ps
+    # A latch holds its input as it was one tracking delay before the clock crossing (40 to 47 ps
     # on the slicer bench), so the crossing is set that much after the eye centre, where a
     # recovered clock would settle.
     falls = {end: eyes[end].first_sample + APERTURE for end in ENDS}

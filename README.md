@@ -81,7 +81,7 @@ KEY_ROWS
 
 | Bench | Purpose |
 |---|---|
-| `benches/lane.py` (lane, lane12g5) | both ends over the 10 cm line with the 130-bit 8b/10b-coded PRBS7 pattern, far end 65 bits ahead. A first pass finds each end's eye centre and a second clocks the slicers one latch tracking delay (33 ps) after it and counts every bit. This stands in for clock recovery. |
+| `benches/lane.py` (lane, lane12g5) | both ends over the 10 cm line with the 130-bit 8b/10b-coded PRBS7 pattern, far end 65 bits ahead. A first pass finds each end's eye centre and a second clocks the slicers one latch tracking delay (43 ps) after it and counts every bit. This stands in for clock recovery. |
 | `benches/port.sp` | echo at the receive-amplifier input against the launch, return loss at the pins, and the reflection of a silent far end |
 | `benches/tx.sp` | launch into a terminated line, the launch at each receive pair's own input, and the end's current, with the slicers clocked |
 | `benches/driver.sp` | the driver's operating points in each data state: off device share, saturation margins, predriver current and swing, output resistance. It simulates the schematic of tx_driver and hybrid_rc, because it probes their devices. |

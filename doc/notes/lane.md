@@ -18,7 +18,7 @@ Magic extracts every finger of txcore as its own transistor, so each end holds a
 
 ## Sampling one tracking delay late
 
-With the new slicer the lane made 2 errors at ss_hot on the extracted core, although the near end's eye was open by 144 mV and 0.615 UI. The latch holds its input as it was about 33 ps (30 to 36 ps over the corners on the slicer bench) before the clock crossing, and the second pass placed the crossing at the eye centre, so it sampled a third of a bit early. The second pass now places the crossing 33 ps after the eye centre, where a recovered clock would settle, and reads the slicer outputs that much later. The same run then made no error, with 139.6 mV and 0.614 UI.
+With the new slicer the lane made 2 errors at ss_hot on the extracted core, although the near end's eye was open by 144 mV and 0.615 UI. The latch holds its input as it was about 33 ps (30 to 36 ps over the corners on the slicer bench) before the clock crossing, and the second pass placed the crossing at the eye centre, so it sampled a third of a bit early. The second pass now places the crossing one tracking delay after the eye centre, where a recovered clock would settle, and reads the slicer outputs that much later. With 33 ps the same run made no error, with 139.6 mV and 0.614 UI. The slicer that followed tracks with 40 to 47 ps of delay, and the lane now uses 43 ps, its figure at tt.
 
 ## Start offset after the receive changes
 
