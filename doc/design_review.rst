@@ -219,14 +219,18 @@ inside the ranges.
        extra tracking loads cut it, so the latch pair's mismatch reaches the
        input almost whole.
      - serious
-     - The preamplifier pair went from 16/0.13 um to 20/0.2 um, which gives
-       5.02 mV.
+     - The preamplifier pair went from 16/0.13 um to 20/0.2 um, which gave
+       5.02 mV, and the higher gain of the next fix brought it to 4.45 mV.
      - slicer bench, slicer_offset at tt with 30 samples
    * - At ss_hot the latch reaches half swing 94 ps into the hold, and at
        ss, 1.08 V, 100 C with bcs passives it does not decide a 20 mV toggle
        at all. The preamplifier's tail is in deep triode at 1.08 V.
      - moderate
-     - SLICER_SLOW_FIX
+     - The preamplifier's loads went from 650 to 870 ohm, which holds its
+       gain near 1.9 with the tail in triode, and the latch pair and hold
+       clock device were widened. The decision now takes 83.5 ps at that
+       crossing and 78.5 to 83 ps over 30 mismatch samples at ss_hot. The
+       offset sigma at tt fell to 4.45 mV.
      - slicer bench at every corner, and at the crossing ss_hot_bcs of
        ``make crossings``
    * - rx_saturation is 45.6 mV at ss, 1.08 V, 100 C with bcs passives, on
