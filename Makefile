@@ -40,19 +40,19 @@ pytest: setup
 # run every sign-off configuration whole, and fail unless each verdict is PASS or OPEN
 signoff: layout
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
+	@failed=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
 	  signoff run $$config 2>&1 | tee build/$$name.signoff.log || true; \
 	  verdict=$$(tail -n 1 build/$$name.signoff.log); \
-	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; exit 1;; esac; \
-	done
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; failed=1;; esac; \
+	done; exit $$failed
 
 test: pytest rules signoff
 
 # run the block benches and the lane at the crossings of the ranges, outside CI
 crossings: layout
-	signoff sim benches/crossings.toml tx rxamp coupling slicer port lane --samples 0
+	signoff sim benches/crossings.toml tx driver rxamp coupling bias slicer port lane --samples 0
 
 # redraw the datasheet plots from fresh lane and port runs at tt
 plots: layout

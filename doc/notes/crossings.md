@@ -1,40 +1,51 @@
 # Crossings of the ranges
 
-The four corners of the specification pair slow transistors with high-resistance passives and fast with low. You can run the crossings that they leave out with `make crossings`, which runs the tx, rxamp, coupling, slicer, port and lane benches at three more corners of `benches/crossings.toml`. The configuration lies outside `signoff/`, so CI does not run it.
+The four corners of the specification pair slow transistors with high-resistance passives and fast with low. You can run the crossings that they leave out with `make crossings`, which runs the tx, driver, rxamp, coupling, bias, slicer, port and lane benches at the corners of `benches/crossings.toml`. The configuration lies outside `signoff/`, so CI does not run it.
 
 | Corner | Transistors | Supply | Temperature | Passives |
 |---|---|---|---|---|
 | ff_hot_low | ff | 1.08 V | 100 C | bcs |
 | ss_passives_bcs | ss | 1.08 V | 0 C | bcs |
 | ff_passives_wcs | ff | 1.32 V | 0 C | wcs |
+| ss_high_cold | ss | 1.32 V | 0 C | wcs |
+| ss_hot_bcs | ss | 1.08 V | 100 C | bcs |
 
-Slow and cold is the corner ss_cold of the specification.
+Slow and cold at low supply is the corner ss_cold of the specification.
 
 ## Results
 
-The figures are from `signoff sim benches/crossings.toml tx rxamp coupling slicer port lane --samples 0` on the schematic.
+The figures are from `signoff sim benches/crossings.toml tx driver rxamp coupling bias slicer port lane --corner CORNER --samples 0`, one run a corner. txcore is simulated from its extraction in the tx, port and lane benches. The driver bench simulates its schematic, and every other block is schematic.
 
-| Figure | ff_hot_low | ss_passives_bcs | ff_passives_wcs | Limit |
-|---|---|---|---|---|
-| lane errors | 0 | 0 | 0 | 0 |
-| eye height, mV | 115.7 | 161.9 | 230.5 | at least 40 |
-| eye width, UI | 0.780 | 0.791 | 0.720 | at least 0.4 |
-| start offset, mV | 3.76 | 5.53 | 2.65 | at most 5 at tt |
-| echo rejection, dB | 29.0 | 28.6 | 28.5 | at least 18 |
-| return loss, dB | -11.1 | -10.9 | -12.6 | at most -6 |
-| far-end reflection, dB | -13.8 | -13.4 | -14.4 | |
-| launch, mVppd | 341.6 | 365.6 | 515.6 | 340 to 460 |
-| receive gain | 1.436 | 1.821 | 2.395 | 1.7 to 2.3 |
-| receive bandwidth, GHz | 6.29 | 6.46 | 4.12 | |
-| coupling corner, MHz | 36.8 | 37.5 | 26.0 | at most 50 |
-| slicer decision, ps | none within the hold | 93.5 | 73.5 | |
+| Figure | ff_hot_low | ss_passives_bcs | ff_passives_wcs | ss_high_cold | ss_hot_bcs | Row |
+|---|---|---|---|---|---|---|
+| lane errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| eye height, mV | 113.2 | 115.2 | 187.9 | 173.0 | 105.6 | at least 40 |
+| eye width, UI | 0.705 | 0.707 | 0.593 | 0.607 | 0.703 | at least 0.4 |
+| start offset, mV | 6.11 | 7.15 | 5.90 | 5.42 | 6.37 | at most 5, at tt only |
+| power of one end, mW | 35.5 | 29.6 | 46.0 | 41.6 | 31.6 | at most 50, at tt only |
+| launch, mVppd | 379.0 | 347.3 | 451.6 | 421.1 | 352.6 | 340 to 460 |
+| echo rejection, dB | 29.2 | 28.5 | 27.9 | 27.7 | 29.0 | at least 18 |
+| return loss, dB | -11.6 | -11.5 | -13.3 | -13.2 | -11.8 | at most -6 |
+| far-end reflection, dB | -13.1 | -12.9 | -13.3 | -13.2 | -13.1 | at most -13.98 |
+| off device share, % | 0.39 | 0.03 | 0.003 | 0.001 | 0.31 | at most 2 |
+| output resistance step, % | 4.15 | 2.78 | 4.45 | 3.40 | 3.21 | at most 5 |
+| output tail headroom, mV | 208 | 167 | 432 | 363 | 131 | at least 100 |
+| receive gain | 1.749 | 1.797 | 2.278 | 2.101 | 1.738 | 1.7 to 2.3 |
+| receive bandwidth, GHz | 5.70 | 4.90 | 4.35 | 4.33 | 5.39 | |
+| receive saturation margin, mV | 65.2 | 60.4 | 100.5 | 90.5 | 45.6 | at least 50 |
+| coupling corner, MHz | 33.3 | 34.3 | 23.4 | 23.5 | 33.6 | at most 50 |
+| bias loop gain, dB | -4.77 | -4.32 | -5.04 | -4.60 | -4.45 | at most -3 |
+| bias start-up supply, V | 0.50 | 0.59 | 0.50 | 0.60 | 0.60 | at most 0.9 |
+| slicer decision, ps | 60.5 | 68 | 29 | 38.5 | 83.5 | at most 100 |
 
-The lane works at all three crossings, but the launch and the receive gain leave their rows, and the slicer again fails to resolve a 20 mV toggle at 100 C.
+The lane makes no error at any crossing, and the launch, the receive gain and the slicer's decision stay within their rows. The rows that the crossings miss are the far-end reflection, which misses at the corners too, and the receive saturation margin at ss_hot_bcs, where the bias core's M2 has 45.6 mV. Both are in the pending list. The start offset is held at tt alone, and it reads 5.4 to 7.2 mV here.
 
 ## Design failures
 
-### Launch and gain follow the resistors
+### Launch and gain followed the resistors
 
-Every tail is mirrored from the fixed 100 uA reference, so each block's swing is the tail current times an rppd resistance. The launch is the tail current times Rt in parallel with the line, and the receive gain is set by gm times the rppd load. With fast transistors and wcs resistors, the launch reaches 516 mVppd and the gain 2.40. At 100 C with bcs resistors the gain falls to 1.44. The corners of the specification never show it, because they move transistors and resistors in the same direction.
+In the first cut every tail was mirrored from the fixed 100 uA reference, so the launch reached 516 mVppd with fast transistors and wcs resistors, and the receive gain fell to 1.44 at 100 C with bcs resistors. The receive tails now take 60% of their current from a constant-gm core on an rppd, which holds gm times the load, and the driver's tail and back-termination were retuned so that its launch stays within 347 to 452 mVppd.
 
-This is not mended in the first cut, and the three cases stand in the pending list. The fix is a reference current that follows the rppd sheet resistance, such as a voltage across an rppd replica, so that current times resistance holds still. It also takes the gain's temperature slope out of the receive amplifier.
+### Slicer at 100 C with bcs passives
+
+The first clock-tailed slicer did not decide a 20 mV toggle at ss_hot_bcs at any common mode, because its preamplifier's tail sits in triode at 1.08 V and its gain fell to about 1.4. Higher preamplifier loads and a wider latch pair bring it to 83.5 ps. The slicer's notes give the steps.

@@ -31,3 +31,17 @@ The start offset at tt rose above the own row's 5 mV once the receive amplifier 
 | the same with 4 kohm coupling resistors in place of 5 kohm | 5.25 mV |
 
 The far end stays under 1 mV. The offset is read before the first far-end bit, 6.5 bits after the near end has started to transmit, so it holds the low-frequency echo of the near end's own first symbols, which the bridge balances less well below 1 GHz. It is listed as unmet.
+
+## Errors under mismatch
+
+With the present slicer and the clocks 43 ps after the eye centre, the lane made one error in samples 5 and 6 of the 10 mismatch samples at tt (`signoff run signoff/sawdex.toml`, row errors_mismatch), while every eye stayed open by more than 149 mV and 0.58 UI. Both errors are an isolated one after a run of zeros. At the slicer input that bit peaks at about 62 mV at the eye centre and 35 mV 20 ps to either side, and the latch held a zero. Its preamplifier and tracking pair pass such a narrow pulse with less than its peak, and the sample's offset takes the rest.
+
+The sampling point was moved as a first check, on the same ten samples:
+
+| Crossing after the eye centre | Result |
+|---|---|
+| 43 ps, the slicer's tracking delay at tt | samples 5 and 6 with one error each |
+| 50 ps | five errors in sample 2 |
+| 35 ps | tt and samples 1 to 3 without error; the run was stopped before samples 4 to 10 |
+
+The bench keeps 43 ps, which the slicer bench measures, rather than a value chosen to pass. The row is listed as unmet. A slicer with more tracking bandwidth, or a sampling point found by a clock-recovery loop on the slicer's own outputs, would address it.
