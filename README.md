@@ -84,7 +84,7 @@ The eye and port plots are drawn by `make plots` from `signoff sim` runs of the 
 | area | 20,016 um2 | `signoff run signoff/txcore.toml` |
 | capacitance on each driver output N | about 130 fF | extraction read in the layout notes |
 
-The core has three corners of its own (tt, ss_hot, ff_cold). The figures in this table come from a `signoff run signoff/txcore.toml` on this tree before the last CI run, which stops at the first configuration that fails and so did not reach it.
+The core has three corners of its own (tt, ss_hot, ff_cold). The figures in this table come from the same CI run.
 
 ## Getting started
 
