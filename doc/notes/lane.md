@@ -27,8 +27,9 @@ The start offset at tt rose above the own row's 5 mV once the receive amplifier 
 | Design | Near-end start offset |
 |---|---|
 | first preamplifier (16/0.13 um pair) | 5.17 mV |
-| present preamplifier (20/0.2 um pair) | 5.06 mV |
+| 20/0.2 um preamplifier pair | 5.06 mV |
 | the same with 4 kohm coupling resistors in place of 5 kohm | 5.25 mV |
+| present slicer, with higher preamplifier loads and a wider latch pair (`.ci/run`) | 5.19 mV |
 
 The far end stays under 1 mV. The offset is read before the first far-end bit, 6.5 bits after the near end has started to transmit, so it holds the low-frequency echo of the near end's own first symbols, which the bridge balances less well below 1 GHz. It is listed as unmet.
 
