@@ -108,3 +108,7 @@ These changes were tried in turn at ss_hot_bcs and tt.
 | and input neutralization 12 fF | 83 | 45 | 42.7 |
 
 A 16 um or 9 um tracking pair, a 36 um latch pair, weaker extra loads, and a 0.7 mA tail with 1.2 kohm loads were no faster. The last row is the design. The preamplifier tail stays in triode at 1.08 V, because an NMOS pair at the bottom of the input range leaves it no more room at the current that the gain needs.
+
+## Common mode read from a vector that was not saved
+
+When the bench first took its input common mode from the receive amplifier's operating point, the `save` line did not list the amplifier's outputs, so `v(ampp)` did not exist. ngspice printed an error for every line that used it, and the three decision runs went on at a stale level while the bench still printed `decision_ps`. signoff refused the run at ss_hot, where the decision line was missing, but the other corners printed figures from the wrong common mode. The amplifier's outputs are now saved, and every run's log was checked for `Error:` lines before its figures were used.
