@@ -111,4 +111,4 @@ A 16 um or 9 um tracking pair, a 36 um latch pair, weaker extra loads, and a 0.7
 
 ## Common mode read from a vector that was not saved
 
-When the bench first took its input common mode from the receive amplifier's operating point, the `save` line did not list the amplifier's outputs, so `v(ampp)` did not exist. ngspice printed an error for every line that used it, and the three decision runs went on at a stale level while the bench still printed `decision_ps`. signoff refused the run at ss_hot, where the decision line was missing, but the other corners printed figures from the wrong common mode. The amplifier's outputs are now saved, and every run's log was checked for `Error:` lines before its figures were used.
+When the bench first took its input common mode from the receive amplifier's operating point, the `save` line did not list the amplifier's outputs, so `v(ampp)` did not exist. ngspice printed an error for every line that used it, and the three decision runs went on at a stale level while the bench still printed `decision_ps`. signoff refused the run at ss_hot, where the decision line was missing, but the other corners printed figures from the wrong common mode. The amplifier's outputs are now saved, and each run prints the common mode it used (`amp_drop_mv`). The logs of the eight-corner run that followed hold no `Error:` line.
