@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup pattern layout rules test pytest signoff crossings lane line plots clean
+.PHONY: all setup pattern layout rules test pytest signoff crossings lane line model model-parameters model-long plots clean
 
 all: pattern layout
 
@@ -20,6 +20,20 @@ pattern:
 # run the lane at typical and print its errors and eyes
 lane: layout
 	signoff sim signoff/sawdex.toml lane --corner tt
+
+# fit the lane model at typical and compare it with the transistor lane
+model: layout
+	signoff sim signoff/sawdex.toml model --corner tt
+
+# keep the typical fit beside the model, for the logic testbench around it
+model-parameters: model
+	cp build/signoff/sawdex.sim.model/spec/model/tt/model_parameters.txt model/parameters_tt.txt
+
+# fit the model at every corner and run 8b/10b-coded PRBS15 records through it, outside CI
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+model-long: layout
+	for corner in $(MODEL_CORNERS); do signoff sim signoff/sawdex.toml model --corner $$corner || exit 1; done
+	python3 benches/model_long.py $(MODEL_CORNERS)
 
 # check the bench line's loss and match
 line:
@@ -54,12 +68,14 @@ test: pytest rules signoff
 crossings: layout
 	signoff sim benches/crossings.toml tx driver rxamp coupling bias slicer port lane --samples 0
 
-# redraw the datasheet plots from fresh lane and port runs at tt
+# redraw the datasheet plots from fresh lane runs at tt and ss_hot, and port and model runs at tt
 plots: layout
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	signoff sim signoff/sawdex.toml lane --corner tt
+	signoff sim signoff/sawdex.toml lane --corner ss_hot
 	signoff sim signoff/sawdex.toml port --corner tt
-	python3 doc/plots.py
+	signoff sim signoff/sawdex.toml model --corner tt
+	python3 doc/plots.py tt ss_hot
 	python3 layout/picture.py build/gds/txcore.gds doc/txcore_layout.png
 
 clean:

@@ -70,12 +70,16 @@ def received_bits(bits):
 
 
 def data_source(name, node, bits, start, period, vdd, invert):
-    """A PWL source at the mean level until start, then the bits with real edges."""
+    """A PWL source at the mean level until start, then the bits with real edges (None holds the mean)."""
     high, low = vdd, vdd - DATA_SWING
-    points = [(0.0, vdd - DATA_SWING / 2)]
-    level = vdd - DATA_SWING / 2
+    mean = vdd - DATA_SWING / 2
+    points = [(0.0, mean)]
+    level = mean
     for index, bit in enumerate(bits):
-        wanted = (low if bit else high) if invert else (high if bit else low)
+        if bit is None:
+            wanted = mean
+        else:
+            wanted = (low if bit else high) if invert else (high if bit else low)
         edge_at = start + index * period
         if wanted != level:
             points += [(edge_at, level), (edge_at + EDGE, wanted)]
@@ -95,20 +99,20 @@ def clock_source(name, node, first_fall, half, vdd, invert):
             f"r{name} {name}s {node} {SOURCE_OHMS}\n")
 
 
-def deck(bits, period, stop, falls, vdd):
+def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED):
     """The lane transient: both ends, the line, sources and what is saved."""
-    far_bits = received_bits(bits)["near"]
+    sent = sent or {"near": bits, "far": received_bits(bits)["near"]}
     start = LEAD_BITS * period
     text = [f"* lane at {1 / period / 1e9:g} Gb/s",
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
             f".include {ROOT}/cells/sawdex_end.sp",
             f".include {ROOT}/benches/line.sp"]
-    for end, sent in zip(ENDS, (bits, far_bits)):
+    for end in ENDS:
         text.append(f"vdd{end} vdd{end} 0 {vdd}")
         text.append(f"ibias{end} vdd{end} ib{end} 100u")
-        text.append(data_source(f"txp{end}", f"txp{end}", sent, start, period, vdd, False))
-        text.append(data_source(f"txn{end}", f"txn{end}", sent, start, period, vdd, True))
+        text.append(data_source(f"txp{end}", f"txp{end}", sent[end], start, period, vdd, False))
+        text.append(data_source(f"txn{end}", f"txn{end}", sent[end], start, period, vdd, True))
         text.append(clock_source(f"clkp{end}", f"clkp{end}", falls[end], period, vdd, False))
         text.append(clock_source(f"clkn{end}", f"clkn{end}", falls[end], period, vdd, True))
         text.append(f"x{end} vdd{end} 0 ib{end} txp{end} txn{end} pin{end}p pin{end}n clkp{end} clkn{end} "
@@ -118,14 +122,14 @@ def deck(bits, period, stop, falls, vdd):
     text.append("xline pinnearp pinnearn pinfarp pinfarn 0 line")
     text.append(".control")
     text.append("set wr_singlescale\nset wr_vecnames")
-    text.append(f"save {' '.join(SAVED)}")
+    text.append(f"save {' '.join(saved)}")
     text.append(f"tran 1p {stop:.4e} 0 2p")
-    text.append(f"wrdata lane.dat {' '.join(SAVED)}")
+    text.append(f"wrdata lane.dat {' '.join(saved)}")
     text.append(".endc\n.end\n")
     return "\n".join(text), start
 
 
-def simulate(name, text, folder, stop):
+def simulate(name, text, folder, stop, saved=SAVED):
     """Run one ngspice transient and fail on any error in its log."""
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -138,7 +142,7 @@ def simulate(name, text, folder, stop):
     if done.returncode or bad:
         raise RuntimeError(f"{name}: ngspice failed: {(bad or [f'exit {done.returncode}'])[0]}")
     print(f"{name}: ngspice took {time.monotonic() - began:.0f} s", flush=True)
-    record = wrdata.read(folder / "lane.dat", ["time", *SAVED])
+    record = wrdata.read(folder / "lane.dat", ["time", *saved])
     if record["time"][-1] < stop * 0.999:
         raise RuntimeError(f"{name}: the transient stopped at {record['time'][-1]:.4e} s of {stop:.4e} s")
     (folder / "lane.dat").rename(folder / f"{name}.dat")

@@ -1,4 +1,4 @@
-"""Datasheet plots from the lane and port benches at tt."""
+"""Datasheet plots from the lane, port and model benches."""
 import sys
 from pathlib import Path
 
@@ -16,15 +16,17 @@ import lane  # noqa: E402
 import port_post  # noqa: E402
 from sawdex import eye, isolation, wrdata  # noqa: E402
 
-LANE = ROOT / "build/signoff/sawdex.sim.lane/spec/lane/tt/error_pass.dat"
+LANE = ROOT / "build/signoff/sawdex.sim.lane/spec/lane/{corner}/error_pass.dat"
 PORT = ROOT / "build/signoff/sawdex.sim.port/spec/port/tt/port.dat"
+MODEL = ROOT / "build/signoff/sawdex.sim.model/spec/model/tt"
 PERIOD = 100e-12
 
 
-def eye_plot():
+def eye_plot(corner):
     """Fold the slicer input of both ends over two bit periods about the eye centre."""
-    print(f"reading {LANE.relative_to(ROOT)}", flush=True)
-    record = wrdata.read(LANE, ["time", *lane.SAVED])
+    path = Path(str(LANE).format(corner=corner))
+    print(f"reading {path.relative_to(ROOT)}", flush=True)
+    record = wrdata.read(path, ["time", *lane.SAVED])
     bits = lane.pattern()
     received = lane.received_bits(bits)
     start = lane.LEAD_BITS * PERIOD
@@ -37,13 +39,13 @@ def eye_plot():
         for index in range(len(bits) - 2):
             window = (time >= first + index * PERIOD) & (time <= first + (index + 2) * PERIOD)
             axis.plot((time[window] - first - index * PERIOD) / PERIOD, 1e3 * volts[window], color="C0", lw=0.5)
-        axis.set_title(f"{end} end receives: {found.height * 1e3:.0f} mV, {found.width:.2f} UI")
+        axis.set_title(f"{end} end at {corner}: {found.height * 1e3:.0f} mV, {found.width:.2f} UI", fontsize=10)
         axis.set_xlabel("time (UI)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("slicer input (mV)")
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/eye_tt.png", dpi=60)
-    print("wrote doc/eye_tt.png", flush=True)
+    figure.savefig(ROOT / f"doc/eye_{corner}.png", dpi=60)
+    print(f"wrote doc/eye_{corner}.png", flush=True)
 
 
 def port_plot():
@@ -72,6 +74,35 @@ def port_plot():
     print("wrote doc/port_tt.png", flush=True)
 
 
+def model_plot():
+    """The model's far-end slicer input over the transistor lane's, same pattern and clocks."""
+    print(f"reading {MODEL.relative_to(ROOT)}", flush=True)
+    modelled = wrdata.read(MODEL / "model_error_pass.dat", ["time", "far_in"])
+    transistors = wrdata.read(MODEL / "transistor_lane.dat", ["time", *lane.SAVED])
+    bits = lane.pattern()
+    received = lane.received_bits(bits)["far"]
+    start = lane.LEAD_BITS * PERIOD
+    volts = transistors["v(xfar.outp)"] - transistors["v(xfar.outn)"]
+    heights = [eye.measure(modelled["time"], modelled["far_in"], PERIOD, start, received).height,
+               eye.measure(transistors["time"], volts, PERIOD, start, received).height]
+    figure, axis = plt.subplots(figsize=(8, 3.0))
+    window = (transistors["time"] >= 2e-9) & (transistors["time"] <= 6e-9)
+    axis.plot(transistors["time"][window] * 1e9, 1e3 * volts[window], label="transistors, txcore extracted")
+    window = (modelled["time"] >= 2e-9) & (modelled["time"] <= 6e-9)
+    axis.plot(modelled["time"][window] * 1e9, 1e3 * modelled["far_in"][window], "--", label="lane model")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("far-end slicer input (mV)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="lower right")
+    axis.set_title(f"tt: eye {heights[0] * 1e3:.0f} mV from the model, {heights[1] * 1e3:.0f} mV on transistors",
+                   fontsize=10)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/model_tt.png", dpi=60)
+    print("wrote doc/model_tt.png", flush=True)
+
+
 if __name__ == "__main__":
-    eye_plot()
+    for corner in sys.argv[1:] or ["tt"]:
+        eye_plot(corner)
     port_plot()
+    model_plot()

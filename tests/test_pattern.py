@@ -24,6 +24,13 @@ def test_prbs7_period():
     assert sum(bits[:127]) == 64
 
 
+def test_prbs15_period():
+    bits = make_pattern.prbs(15, 2 * 32767)
+    assert bits[32767:] == bits[:32767]
+    assert sum(bits[:32767]) == 16384
+    assert bits[:16383] != bits[16383:32766]
+
+
 def test_bytes_take_first_bit_as_lsb():
     assert make_pattern.to_bytes([1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1]) == [0x01, 0x82]
 

@@ -8,8 +8,8 @@ import numpy as np
 # Sampling phases are searched on a grid no coarser than this.
 PHASE_STEP = 1e-12
 
-# Latencies are evaluated this many at a time to bound the memory.
-CHUNK = 1024
+# Latencies are evaluated in chunks of about this many samples to bound the memory.
+CHUNK_SAMPLES = 1 << 20
 
 
 @dataclass(frozen=True)
@@ -79,8 +79,9 @@ def measure(time, volts, period, start, bits):
     offsets = period * np.arange(count)
     lowest_one = np.empty(latency.size)
     highest_zero = np.empty(latency.size)
-    for begin in range(0, latency.size, CHUNK):
-        chunk = latency[begin:begin + CHUNK]
+    chunk_size = max(1, CHUNK_SAMPLES // count)
+    for begin in range(0, latency.size, chunk_size):
+        chunk = latency[begin:begin + chunk_size]
         samples = np.interp(start + chunk[:, None] + offsets[None, :], time, volts)
         lowest_one[begin:begin + chunk.size] = samples[:, ones].min(axis=1)
         highest_zero[begin:begin + chunk.size] = samples[:, ~ones].max(axis=1)

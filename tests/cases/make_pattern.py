@@ -31,15 +31,21 @@ ALTERNATE_7 = {-1: {17, 18, 20}, +1: {11, 13, 14}}
 CODE_A7 = ("0111", "1000")
 
 
-def prbs7(count):
-    """Return count bits of PRBS7 (x^7 + x^6 + 1) from the all-ones state."""
-    state = 0x7F
+def prbs(order, count):
+    """Return count bits of x^order + x^(order-1) + 1 from the all-ones state (PRBS7 and PRBS15)."""
+    mask = (1 << order) - 1
+    state = mask
     bits = []
     for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | new) & mask
         bits.append(new)
     return bits
+
+
+def prbs7(count):
+    """Return count bits of PRBS7 (x^7 + x^6 + 1) from the all-ones state."""
+    return prbs(7, count)
 
 
 def to_bytes(bits):
@@ -78,11 +84,11 @@ def encode_data(byte, disparity):
     return six + four, disparity
 
 
-def pattern(symbols=SYMBOLS):
-    """Return the lane pattern as a list of bits in the order sent."""
+def pattern(symbols=SYMBOLS, order=7):
+    """Return the 8b/10b-coded PRBS record as a list of bits in the order sent."""
     disparity = -1
     bits = []
-    for byte in to_bytes(prbs7(8 * symbols)):
+    for byte in to_bytes(prbs(order, 8 * symbols)):
         symbol, disparity = encode_data(byte, disparity)
         bits.extend(int(bit) for bit in symbol)
     return bits
