@@ -27,7 +27,8 @@ model: layout
 
 # keep the typical fit beside the model, for the logic testbench around it
 model-parameters: model
-	cp build/signoff/sawdex.sim.model/spec/model/tt/model_parameters.txt model/parameters_tt.txt
+	{ echo "# Copied by make model-parameters from the model bench's run at tt"; \
+	  cat build/signoff/sawdex.sim.model/spec/model/tt/model_parameters.txt; } > model/parameters_tt.txt
 
 # fit the model at every corner and run 8b/10b-coded PRBS15 records through it, outside CI
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
