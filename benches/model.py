@@ -221,14 +221,17 @@ wrdata slicer_ramp.dat v(inp) v(inn) v(rxep) v(rxen)
     crossings = 100e-12 + cycle * np.arange(int((stop - 100e-12) / cycle))
     decided = np.interp(crossings + 0.8 * PERIOD, record["time"], held) > 0
     level = np.interp(crossings, record["time"], into)
+    # Near its offset the latch may not settle within the hold, so a ramp can turn it more than
+    # once. Each ramp's turning point is the mean input over every change of decision on it.
     rising = np.diff(level) > 0
     turns = []
-    for part, wanted in ((rising, True), (~rising, False)):
-        flips = np.flatnonzero(part & (decided[1:] == wanted) & (decided[:-1] != wanted))
-        if flips.size != 1:
-            raise RuntimeError(f"the slicer turned {flips.size} times on the {'rising' if wanted else 'falling'} "
-                               f"ramp of +-{SLICER_SPAN / 2 * 1e3:g} mV")
-        turns.append((level[flips[0]] + level[flips[0] + 1]) / 2)
+    for part, name in ((rising, "rising"), (~rising, "falling")):
+        changes = np.flatnonzero(part & (decided[1:] != decided[:-1]))
+        if changes.size == 0:
+            raise RuntimeError(f"the slicer never turned on the {name} ramp of +-{SLICER_SPAN / 2 * 1e3:g} mV")
+        turns.append(np.mean((level[changes] + level[changes + 1]) / 2))
+        print(f"slicer: {changes.size} changes of decision on the {name} ramp, about {turns[-1] * 1e3:+.3f} mV",
+              flush=True)
     return float(np.mean(turns))
 
 
