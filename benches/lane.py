@@ -129,8 +129,8 @@ def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED):
     return "\n".join(text), start
 
 
-def simulate(name, text, folder, stop, saved=SAVED):
-    """Run one ngspice transient and fail on any error in its log."""
+def ngspice(name, text, folder):
+    """Run one ngspice deck and fail on any error in its log."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     began = time.monotonic()
@@ -142,6 +142,12 @@ def simulate(name, text, folder, stop, saved=SAVED):
     if done.returncode or bad:
         raise RuntimeError(f"{name}: ngspice failed: {(bad or [f'exit {done.returncode}'])[0]}")
     print(f"{name}: ngspice took {time.monotonic() - began:.0f} s", flush=True)
+    return log
+
+
+def simulate(name, text, folder, stop, saved=SAVED):
+    """Run one lane transient and read what it saved."""
+    ngspice(name, text, folder)
     record = wrdata.read(folder / "lane.dat", ["time", *saved])
     if record["time"][-1] < stop * 0.999:
         raise RuntimeError(f"{name}: the transient stopped at {record['time'][-1]:.4e} s of {stop:.4e} s")

@@ -2,7 +2,6 @@
 import argparse
 import importlib.util
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -33,20 +32,21 @@ PULSE_SAVED = [f"v({node})" for end in lane.ENDS for node in (
     f"pin{end}p", f"pin{end}n", f"x{end}.bp", f"x{end}.bn")]
 
 
-def ngspice(name, text, folder):
-    """Run one ngspice deck and fail on any error in its log."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    began = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
-    if done.returncode or bad:
-        raise RuntimeError(f"{name}: ngspice failed: {(bad or [f'exit {done.returncode}'])[0]}")
-    print(f"{name}: ngspice took {time.monotonic() - began:.0f} s", flush=True)
-    return log
+def deck_head(title):
+    """Title, models and cells, then supplies, bias and the half-rate clocks, clkp falling at 100 ps."""
+    return f"""* {title}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+
+* supplies, bias and clocks, whose first level an AC run sees
+vdd vdd 0 {{vdd}}
+ibias vdd ib 100u
+xbias vdd 0 ib vbn vbrx vcm bias
+vclkp ck 0 pulse({{vdd}} 0 87.5p 25p 25p 75p 200p)
+vclkn ckb 0 pulse(0 {{vdd}} 87.5p 25p 25p 75p 200p)
+rclkp ck clkp 50
+rclkn ckb clkn 50
+"""
 
 
 def hybrid_output(record, end):
@@ -92,19 +92,7 @@ def pulse_responses(folder, vdd):
 
 def receive_path(folder):
     """AC coupling and receive amplifier in the far-end mode, with both slicers as load."""
-    text = f"""* receive path AC run
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-
-* supplies, bias and clocks held at their first level
-vdd vdd 0 {{vdd}}
-ibias vdd ib 100u
-xbias vdd 0 ib vbn vbrx vcm bias
-vclkp ck 0 pulse({{vdd}} 0 87.5p 25p 25p 75p 200p)
-vclkn ckb 0 pulse(0 {{vdd}} 87.5p 25p 25p 75p 200p)
-rclkp ck clkp 50
-rclkn ckb clkn 50
-
+    text = deck_head("receive path AC run") + f"""
 * bridge nodes from 27 ohm, A and B of each wire apart
 vsap sap 0 dc {{vdd-0.15}} ac 1
 vsbp sbp 0 dc {{vdd-0.15}} ac -1
@@ -141,7 +129,7 @@ wrdata receive_ac.dat coupling_re coupling_im amplifier_re amplifier_im
 .endc
 .end
 """
-    ngspice("receive_ac", text, folder)
+    lane.ngspice("receive_ac", text, folder)
     record = wrdata.read(folder / "receive_ac.dat", ["frequency", "coupling_re", "coupling_im",
                                                      "amplifier_re", "amplifier_im"])
     frequency = record["frequency"]
@@ -177,19 +165,7 @@ def slicer_offset(folder):
     cycle = 2 * PERIOD
     ramp = SLICER_CYCLES * cycle
     stop = 2 * ramp + cycle
-    text = f"""* slicer ramp run
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-
-* supplies, bias and clocks, clkp falling at 100 ps and every 200 ps after
-vdd vdd 0 {{vdd}}
-ibias vdd ib 100u
-xbias vdd 0 ib vbn vbrx vcm bias
-vclkp ck 0 pulse({{vdd}} 0 87.5p 25p 25p 75p 200p)
-vclkn ckb 0 pulse(0 {{vdd}} 87.5p 25p 25p 75p 200p)
-rclkp ck clkp 50
-rclkn ckb clkn 50
-
+    text = deck_head("slicer ramp run") + f"""
 * receive amplifier with its gates at vcm, whose outputs drive the slicers through the ramp
 xamp vdd 0 vbrx vcm vcm vcm vcm ampp ampn rx_amp
 vrampp inp ampp pwl(0 {-SLICER_SPAN / 2} {ramp:.4e} {SLICER_SPAN / 2} {2 * ramp:.4e} {-SLICER_SPAN / 2})
@@ -212,7 +188,7 @@ wrdata slicer_ramp.dat v(inp) v(inn) v(rxep) v(rxen)
 .endc
 .end
 """
-    ngspice("slicer_ramp", text, folder)
+    lane.ngspice("slicer_ramp", text, folder)
     record = wrdata.read(folder / "slicer_ramp.dat", ["time", "v(inp)", "v(inn)", "v(rxep)", "v(rxen)"])
     held = record["v(rxep)"] - record["v(rxen)"]
     into = record["v(inp)"] - record["v(inn)"]

@@ -245,3 +245,61 @@ inside the ranges.
      - low
      - The comment now gives the measured figure.
      - review's own supply sweep of the bias cell
+
+Faults found in the model, the logic and the flow
+-------------------------------------------------
+
+These faults were found while the lane model, the pattern logic and its flow
+were built and first run. No reviewer outside that work has read them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Pulses taken from one bit out of the balanced start swing the model's
+       slicer input to about +-300 mV where the transistor lane swings
+       +-200 mV, and the model's eye reads 25 mV with no width at tt. The
+       driver reaches a full one from balance in half an edge but returns
+       slowly, so the launched pulse is too wide.
+     - serious
+     - Each pulse is the full-swing step, halved, less itself one bit later.
+       The model's eye then reads 144.5 mV against 155.4 mV on transistors
+       (7.0%).
+     - model bench at tt (model_eye)
+   * - The line model's intra-assignment delays give other samples in
+       Verilator than in Icarus from 1.1 ns on, where the far end's first
+       bits arrive.
+     - moderate
+     - The line keeps each bit's arrival time in a ring and delivers it from
+       its own process. Both simulators then give the same samples.
+     - comparison run of the lane pattern in both simulators, model notes
+   * - At ff_cold the slicer ramp turns the decision 7 times on each ramp,
+       because a latch does not settle within the hold so close to its
+       offset, and the fit stopped with an error.
+     - moderate
+     - Each ramp's turning point is the mean input over all its changes of
+       decision.
+     - model bench at ff_cold
+   * - The testbench around the model flipped the first bit on the line at
+       1.75 ns, before any flip was chosen, because the list of flipped bits
+       started at zero. The far end counted 5 errors for 6 flips.
+     - moderate
+     - A flip is compared only once it has been chosen. The far end now
+       counts exactly 6.
+     - logic bench (tb_lane)
+   * - The first RTL missed setup at the slow corner by 0.79 ns, from the
+       aligner's word register to a decoder register through 11 cells.
+     - serious
+     - The alignment and the decoder were pipelined further. The flow now
+       reads 0.209 ns of setup slack at the slow corner.
+     - flow bench (flow_setup_slack)
+   * - RTL edited during a flow run made make redo every stage from synthesis
+       inside the finish stage (509 s of a 937 s run).
+     - low
+     - The flow script works on a copy of the RTL made at its start, and
+       fails if a file in flow/ changes during the run.
+     - flow bench
