@@ -103,6 +103,6 @@ module tb_lane_model;
   end
   always @(negedge dut.tick)
     if (out != 0)
-      $fdisplay(out, "%.4e %.6e %.6e %0d %0d %0d %0d", $realtime * 1e-12, near_slicer_in, far_slicer_in,
+      $fdisplay(out, "%.10e %.6e %.6e %0d %0d %0d %0d", $realtime * 1e-12, near_slicer_in, far_slicer_in,
                near_even ? 1 : -1, near_odd ? 1 : -1, far_even ? 1 : -1, far_odd ? 1 : -1);
 endmodule

@@ -26,3 +26,11 @@ The first fit took each pulse from one bit sent out of the balanced start (data 
 ## Verilator dropped the line's delayed assignments
 
 The first line model carried each bit with an intra-assignment delay (`to_far_symbol <= #(delay) near_symbol`). Icarus ran it as a transport delay, while the Verilator build delivered other values from 1.1 ns on, where the far end's first bits arrive. The line now keeps the arrival times in a ring of 64 slots and delivers each bit from a process of its own, and the Icarus and Verilator runs of the lane pattern agree to the last printed digit.
+
+## Long records lost their time axis
+
+The model testbench first wrote each sample's time with five significant digits. Over one period of PRBS15 (4.1 us) that is a step of 100 ps, so the eye code read a waveform whose samples sat in bunches, and the first long-record table showed eyes of 1 to 8 mV, or closed, with no errors. The time is now written with eleven digits. On the 130-bit pattern (under 15 ns) the step had been 1 ps, so the model bench's figures did not change.
+
+## What the long records show
+
+Over 40950 bits of 8b/10b-coded PRBS15 in each direction the model's eye is 99.9 mV at tt and 68.4 mV at ss_hot (`doc/model_long.md`), against 144.5 mV and 119.0 mV on the 130-bit pattern. The through pulse has a tail of about -5 mV a bit at the bridge for ten bits, which is the coils' magnetizing inductance, and the echo carries the far end's reflection 13 bits after each bit. The 130-bit pattern does not reach the worst runs of disparity and reflection that a long record holds. No transistor run of a long record was made.
