@@ -33,4 +33,4 @@ The model testbench first wrote each sample's time with five significant digits.
 
 ## What the long records show
 
-Over 40950 bits of 8b/10b-coded PRBS15 in each direction the model's eye is 99.9 mV at tt and 68.4 mV at ss_hot (`doc/model_long.md`), against 144.5 mV and 119.0 mV on the 130-bit pattern. The through pulse has a tail of about -5 mV a bit at the bridge for ten bits, which is the coils' magnetizing inductance, and the echo carries the far end's reflection 13 bits after each bit. The 130-bit pattern does not reach the worst runs of disparity and reflection that a long record holds. No transistor run of a long record was made.
+Over 40950 bits of 8b/10b-coded PRBS15 in each direction the model's eye is 99.9 mV at tt and 68.4 mV at ss_hot (`doc/model_long.md`), against 144.5 mV and 119.0 mV on the 130-bit pattern. The through pulse has a tail of about -5 mV a bit at the bridge for ten bits, which points to the coils' magnetizing inductance, and the echo carries the far end's reflection 13 bits after each bit. The 130-bit pattern does not reach the worst runs of disparity and reflection that a long record holds. No transistor run of a long record was made.
