@@ -34,7 +34,7 @@ You will find the pins, the bias and clocks, the operating conditions and the re
 | area | 20,016 um2 | `signoff run signoff/txcore.toml` |
 | capacitance on each driver output N | about 130 fF | extraction read in the layout notes |
 
-The core has three corners of its own (tt, ss_hot, ff_cold). The figures in this table come from the same CI run.
+The core has three corners of its own (tt, ss_hot, ff_cold). The figures in this table come from the CI run named in the datasheet, except the capacitance, which was read from an extraction in the layout notes.
 
 ## Getting started
 
