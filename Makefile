@@ -80,8 +80,8 @@ crossings: layout
 # redraw the datasheet plots from fresh lane runs at tt and ss_hot, and port and model runs at tt
 plots: layout
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
-	signoff sim signoff/sawdex.toml lane --corner tt,ss_hot
-	signoff sim signoff/sawdex.toml port --corner tt
+	signoff sim signoff/sawdex.toml lane --corner tt,ss_hot --samples 0
+	signoff sim signoff/sawdex.toml port --corner tt --samples 0
 	signoff sim signoff/sawdex.toml model --corner tt
 	python3 doc/plots.py tt ss_hot
 	python3 layout/picture.py build/gds/txcore.gds doc/txcore_layout.png

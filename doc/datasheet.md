@@ -111,7 +111,7 @@ The open items of this table are listed in `signoff/pending` with their best fig
 
 ![txcore layout](txcore_layout.png)
 
-`make plots` draws every plot from fresh `signoff sim` runs (lane at tt and ss_hot, port and model at tt, with txcore extracted) by `doc/plots.py` and `layout/picture.py`.
+`make plots` draws every plot by `doc/plots.py` and `layout/picture.py` from fresh `signoff sim` runs with txcore extracted. The plots in this tree come from such runs on commit c549a2c: the lane at tt and ss_hot, and the port and model benches at tt. The model plot shows the far end alone, whose eye is the larger of the two ends at tt.
 
 ## Lane model
 
