@@ -49,6 +49,13 @@ rclkn ckb clkn 50
 """
 
 
+def slicers(positive, negative):
+    """Both half-rate slicers on one input pair, each output loaded with 10 fF."""
+    return (f"xeven vdd 0 {positive} {negative} clkp clkn rxep rxen vbn slicer\n"
+            f"xodd vdd 0 {positive} {negative} clkn clkp rxop rxon vbn slicer\n"
+            + "".join(f"c{node} {node} 0 10f\n" for node in ("rxep", "rxen", "rxop", "rxon")))
+
+
 def hybrid_output(record, end):
     """Bridge output as the receive amplifier combines it, (A+ - B+) - (A- - B-)."""
     return ((record[f"v(pin{end}p)"] - record[f"v(x{end}.bp)"])
@@ -106,13 +113,7 @@ rsbn sbn bn 27
 * coupling, amplifier and both slicers
 xcouple 0 vcm ap an bp bn gap gan gbp gbn coupling
 xamp vdd 0 vbrx gap gbp gan gbn outp outn rx_amp
-xeven vdd 0 outp outn clkp clkn rxep rxen vbn slicer
-xodd vdd 0 outp outn clkn clkp rxop rxon vbn slicer
-crxep rxep 0 10f
-crxen rxen 0 10f
-crxop rxop 0 10f
-crxon rxon 0 10f
-
+{slicers("outp", "outn")}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -172,13 +173,7 @@ vrampp inp ampp pwl(0 {-SLICER_SPAN / 2} {ramp:.4e} {SLICER_SPAN / 2} {2 * ramp:
 vrampn ampn inn 0
 
 * slicers as in the lane end
-xeven vdd 0 inp inn clkp clkn rxep rxen vbn slicer
-xodd vdd 0 inp inn clkn clkp rxop rxon vbn slicer
-crxep rxep 0 10f
-crxen rxen 0 10f
-crxop rxop 0 10f
-crxon rxon 0 10f
-
+{slicers("inp", "inn")}
 .control
 set wr_singlescale
 set wr_vecnames
