@@ -32,16 +32,10 @@ model-parameters: model
 
 # fit the model at every corner and run 8b/10b-coded PRBS15 records through it, outside CI
 # signoff sim exits non-zero away from tt, where the model_eye row has no transistor lane to
-# compare, so the script checks each corner's fit itself. Each sim empties the last one's
-# folder, so each fit is kept in build/model_long.
-MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+# compare, so the script checks each corner's fit itself.
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 model-long: layout
-	for corner in $(MODEL_CORNERS); do \
-	  signoff sim signoff/sawdex.toml model --corner $$corner || true; \
-	  mkdir -p build/model_long/$$corner; \
-	  cp build/signoff/sawdex.sim.model/spec/model/$$corner/command.log \
-	     build/signoff/sawdex.sim.model/spec/model/$$corner/model_parameters.txt build/model_long/$$corner/ || exit 1; \
-	done
+	signoff sim signoff/sawdex.toml model --corner $(MODEL_CORNERS) || true
 	python3 benches/model_long.py $(MODEL_CORNERS)
 
 # check the bench line's loss and match

@@ -64,6 +64,22 @@ def pattern():
     return [int(bit) for bit in bits[0]]
 
 
+def record_stop(count, period):
+    """End of a record of count bits, with the line's delay and a guard after the last bit."""
+    return (LEAD_BITS + count + int(np.ceil(line_delay() / period)) + GUARD_BITS) * period
+
+
+def slicer_errors(time_axis, even, odd, centres, bits, period):
+    """Bits decided wrongly by the even and odd slicers, each read late in its hold."""
+    bits = np.asarray(bits)
+    wrong = 0
+    for parity, volts in ((0, even), (1, odd)):
+        chosen = slice(parity, None, 2)
+        count, _ = errors.count(time_axis, volts, centres[chosen] + READ_AFTER * period, bits[chosen])
+        wrong += count
+    return wrong
+
+
 def received_bits(bits):
     """What each end receives: the near end the far end's rotated pattern, the far end the pattern."""
     return {"near": bits[FAR_AHEAD:] + bits[:FAR_AHEAD], "far": bits}
@@ -166,10 +182,8 @@ def main():
     received = received_bits(bits)
 
     # size the record for the line's delay, the receive chain and the eye search
-    delay = line_delay()
-    tail_bits = int(np.ceil(delay / period)) + GUARD_BITS
-    stop = (LEAD_BITS + len(bits) + tail_bits) * period
-    print(f"line delay {delay * 1e12:.0f} ps, record of {LEAD_BITS + len(bits) + tail_bits} bits", flush=True)
+    stop = record_stop(len(bits), period)
+    print(f"line delay {line_delay() * 1e12:.0f} ps, record of {stop / period:.0f} bits", flush=True)
 
     # find each end's eye centre with the clocks at an arbitrary phase
     print(f"pass 1: {len(bits)} bits at {args.rate / 1e9:g} Gb/s, eye search", flush=True)
@@ -211,11 +225,7 @@ def main():
         centres = eyes[end].sample_times(len(bits)) + APERTURE
         even = record[f"v({end}_rxep)"] - record[f"v({end}_rxen)"]
         odd = record[f"v({end}_rxop)"] - record[f"v({end}_rxon)"]
-        wrong = 0
-        for parity, volts in ((0, even), (1, odd)):
-            chosen = slice(parity, None, 2)
-            count, _ = errors.count(time_axis, volts, centres[chosen] + READ_AFTER * period, received[end][chosen])
-            wrong += count
+        wrong = slicer_errors(time_axis, even, odd, centres, received[end], period)
         print(f"{end} end: {wrong} errors in {len(bits)} bits", flush=True)
         total += wrong
 

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from sawdex import errors, eye, wrdata  # noqa: E402
+from sawdex import eye, wrdata  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
 lane = importlib.util.module_from_spec(spec)
@@ -215,31 +215,34 @@ def write_parameters(path, corner, scalars, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, parameters, bits, falls, name):
-    """Compile and run the lane model in Icarus on the pattern, both ends sending."""
-    sent = lane.received_bits(bits)
-    (folder / f"{name}_near.txt").write_text("".join(map(str, bits)) + "\n")
-    (folder / f"{name}_far.txt").write_text("".join(map(str, sent["near"])) + "\n")
+def icarus(folder):
+    """Compile the lane model and its testbench in Icarus, and return the command that runs it."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is not installed")
     binary = folder / "lane_model.vvp"
-    if not binary.exists():
-        for tool in ("iverilog", "vvp"):
-            if shutil.which(tool) is None:
-                raise RuntimeError(f"{tool} is not installed")
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, MODEL_SOURCES), str(MODEL_BENCH)],
-                              capture_output=True, text=True)
-        if done.returncode:
-            raise RuntimeError(f"iverilog failed: {done.stderr.strip()}")
-    stop = (lane.LEAD_BITS + len(bits) + int(np.ceil(lane.line_delay() / PERIOD)) + lane.GUARD_BITS) * PERIOD
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, MODEL_SOURCES), str(MODEL_BENCH)],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"iverilog failed: {done.stderr.strip()}")
+    return ["vvp", "-n", str(binary)]
+
+
+def run_model(simulator, folder, parameters, sent, falls, name):
+    """Run the lane model on one record, each end sending its own bits."""
+    for end in lane.ENDS:
+        (folder / f"{name}_{end}.txt").write_text("".join(map(str, sent[end])) + "\n")
+    stop = lane.record_stop(len(sent["near"]), PERIOD)
     arguments = [f"+params={parameters}", f"+near={folder / f'{name}_near.txt'}",
                  f"+far={folder / f'{name}_far.txt'}", f"+out={folder / f'{name}.dat'}",
                  f"+start_ps={lane.LEAD_BITS * PERIOD * 1e12:.0f}", f"+stop_ps={stop * 1e12:.0f}",
                  f"+near_fall_ps={falls['near'] * 1e12:.1f}", f"+far_fall_ps={falls['far'] * 1e12:.1f}"]
     began = time.monotonic()
-    done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
+    done = subprocess.run([*simulator, *arguments], capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode or "model done" not in done.stdout:
         raise RuntimeError(f"{name}: the model run failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    print(f"{name}: Icarus took {time.monotonic() - began:.0f} s", flush=True)
+    print(f"{name}: {len(sent['near'])} bits in {time.monotonic() - began:.0f} s", flush=True)
     columns = ["time", "near_in", "far_in", "near_even", "near_odd", "far_even", "far_odd"]
     return wrdata.read(folder / f"{name}.dat", columns)
 
@@ -248,24 +251,22 @@ def model_lane(folder, parameters, bits):
     """Find the model's eye centres, clock its slicers there and count its errors."""
     start = lane.LEAD_BITS * PERIOD
     received = lane.received_bits(bits)
-    record = run_model(folder, parameters, bits, {"near": 0.0, "far": 0.0}, "model_eye_pass")
+    sent = {"near": bits, "far": received["near"]}
+    simulator = icarus(folder)
+    record = run_model(simulator, folder, parameters, sent, {"near": 0.0, "far": 0.0}, "model_eye_pass")
     eyes = {end: eye.measure(record["time"], record[f"{end}_in"], PERIOD, start, received[end]) for end in lane.ENDS}
 
     # keep the delay from launch to the eye centre, which clocks the slicers of the logic testbench
     delay = np.mean([eyes[end].first_sample - start for end in lane.ENDS])
     with open(parameters, "a") as file:
         file.write(f"sample_delay 1 {delay:.6e}\n")
-    record = run_model(folder, parameters, bits, {end: eyes[end].first_sample for end in lane.ENDS},
+    record = run_model(simulator, folder, parameters, sent, {end: eyes[end].first_sample for end in lane.ENDS},
                        "model_error_pass")
     final, wrong = {}, 0
     for end in lane.ENDS:
         final[end] = eye.measure(record["time"], record[f"{end}_in"], PERIOD, start, received[end])
-        centres = eyes[end].sample_times(len(bits))
-        for parity, column in ((0, "even"), (1, "odd")):
-            chosen = slice(parity, None, 2)
-            count, _ = errors.count(record["time"], record[f"{end}_{column}"],
-                                    centres[chosen] + lane.READ_AFTER * PERIOD, received[end][chosen])
-            wrong += count
+        wrong += lane.slicer_errors(record["time"], record[f"{end}_even"], record[f"{end}_odd"],
+                                    eyes[end].sample_times(len(bits)), received[end], PERIOD)
         print(f"model {end} end: eye {final[end].height * 1e3:.1f} mV, {final[end].width:.3f} UI", flush=True)
     return final, eyes, wrong
 
@@ -274,8 +275,7 @@ def transistor_lane(folder, bits, eyes, vdd):
     """Run the transistor lane once, its slicers clocked at the model's eye centres."""
     start = lane.LEAD_BITS * PERIOD
     received = lane.received_bits(bits)
-    tail_bits = int(np.ceil(lane.line_delay() / PERIOD)) + lane.GUARD_BITS
-    stop = (lane.LEAD_BITS + len(bits) + tail_bits) * PERIOD
+    stop = lane.record_stop(len(bits), PERIOD)
     falls = {end: eyes[end].first_sample + lane.APERTURE for end in lane.ENDS}
     text, _ = lane.deck(bits, PERIOD, stop, falls, vdd)
     record = lane.simulate("transistor_lane", text, folder, stop)

@@ -14,17 +14,16 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import make_pattern  # noqa: E402
-from sawdex import errors, eye, wrdata  # noqa: E402
+from sawdex import eye  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("model", ROOT / "benches" / "model.py")
 model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model)
 lane = model.lane
 
+FITTED = ROOT / "build" / "signoff" / "sawdex.sim.model" / "spec" / "model"
 WORK = ROOT / "build" / "model_long"
-FITTED = WORK
 REPORT = ROOT / "doc" / "model_long.md"
-COLUMNS = ["time", "near_in", "far_in", "near_even", "near_odd", "far_even", "far_odd"]
 
 
 def build():
@@ -41,29 +40,10 @@ def build():
     if done.returncode:
         raise RuntimeError(f"verilator failed, see {WORK / 'verilator.log'}")
     print(f"verilator: built the model in {time.monotonic() - began:.0f} s", flush=True)
-    return WORK / "obj_dir" / "lane_model"
+    return [str(WORK / "obj_dir" / "lane_model")]
 
 
-def run(binary, folder, parameters, near, far, falls, name):
-    """Run the model on one record, both ends sending."""
-    (folder / f"{name}_near.txt").write_text("".join(map(str, near)) + "\n")
-    (folder / f"{name}_far.txt").write_text("".join(map(str, far)) + "\n")
-    stop = (lane.LEAD_BITS + len(near) + int(np.ceil(lane.line_delay() / model.PERIOD)) + lane.GUARD_BITS) \
-        * model.PERIOD
-    began = time.monotonic()
-    done = subprocess.run([str(binary), f"+params={parameters}", f"+near={folder / f'{name}_near.txt'}",
-                           f"+far={folder / f'{name}_far.txt'}", f"+out={folder / f'{name}.dat'}",
-                           f"+start_ps={lane.LEAD_BITS * model.PERIOD * 1e12:.0f}", f"+stop_ps={stop * 1e12:.0f}",
-                           f"+near_fall_ps={falls['near'] * 1e12:.1f}", f"+far_fall_ps={falls['far'] * 1e12:.1f}"],
-                          capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "model done" not in done.stdout:
-        raise RuntimeError(f"{name}: the model run failed, see {folder / f'{name}.log'}")
-    print(f"{name}: {len(near)} bits in {time.monotonic() - began:.0f} s", flush=True)
-    return wrdata.read(folder / f"{name}.dat", COLUMNS)
-
-
-def corner_record(binary, corner, near):
+def corner_record(simulator, corner, near):
     """Eyes and errors of both ends at one corner."""
     parameters = FITTED / corner / "model_parameters.txt"
     log = FITTED / corner / "command.log"
@@ -80,16 +60,13 @@ def corner_record(binary, corner, near):
     sample_delay = next(float(line.split()[2]) for line in parameters.read_text().splitlines()
                         if line.startswith("sample_delay "))
     first = start + sample_delay
-    record = run(binary, folder, parameters, near, received["near"], {"near": first, "far": first}, "error_pass")
+    record = model.run_model(simulator, folder, parameters, {"near": near, "far": received["near"]},
+                             {"near": first, "far": first}, "error_pass")
     result = {"errors": 0, "height": np.inf, "width": np.inf}
     for end in lane.ENDS:
-        sample_times = first + model.PERIOD * np.arange(len(near))
-        for parity, column in ((0, "even"), (1, "odd")):
-            chosen = slice(parity, None, 2)
-            count, _ = errors.count(record["time"], record[f"{end}_{column}"],
-                                    sample_times[chosen] + lane.READ_AFTER * model.PERIOD,
-                                    np.asarray(received[end])[chosen])
-            result["errors"] += count
+        result["errors"] += lane.slicer_errors(record["time"], record[f"{end}_even"], record[f"{end}_odd"],
+                                               first + model.PERIOD * np.arange(len(near)), received[end],
+                                               model.PERIOD)
 
         # a long record may close the eye, which the eye code refuses to measure
         try:
@@ -108,25 +85,26 @@ def corner_record(binary, corner, near):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corners", nargs="+")
+    parser.add_argument("corners", help="corners with commas between them, as signoff sim takes them")
     parser.add_argument("--symbols", type=int, default=32767 // 8,
                         help="coded bytes of the record, one PRBS15 period by default")
     args = parser.parse_args()
+    args.corners = args.corners.split(",")
     near = make_pattern.pattern(args.symbols, order=15)
     print(f"record: {len(near)} bits of 8b/10b-coded PRBS15, the far end half a record ahead", flush=True)
-    binary = build()
+    simulator = build()
     rows = []
     for corner in args.corners:
-        result = corner_record(binary, corner, near)
+        result = corner_record(simulator, corner, near)
         height = f"{result['height'] * 1e3:.1f}" if result["height"] > 0 else "closed"
         rows.append(f"| {corner} | {len(near)} | {height} | {result['width']:.3f} | {result['errors']} |")
 
     # record the figures beside the run that made them
-    fitted = ", ".join(f"build/model_long/{corner}" for corner in args.corners)
+    fitted = ", ".join(f"build/signoff/sawdex.sim.model/spec/model/{corner}" for corner in args.corners)
     REPORT.write_text(
         "# Long model records\n\n"
         "Generated by benches/model_long.py, the last step of `make model-long`, do not edit.\n\n"
-        f"The lane model, fitted at each corner by a `signoff sim` run of the model bench (kept in {fitted}), ran "
+        f"The lane model, fitted at each corner by a `signoff sim` run of the model bench ({fitted}), ran "
         f"{len(near)} bits of 8b/10b-coded PRBS15 in each direction at once, the far end half a record "
         "ahead, in Verilator. The eyes are the worse of the two ends at the slicer input, measured with "
         "the project's eye code, and the errors are counted with the slicers clocked where the model bench "
