@@ -17,7 +17,7 @@ import port_post  # noqa: E402
 from sawdex import eye, isolation, wrdata  # noqa: E402
 
 LANE = ROOT / "build/signoff/sawdex.sim.lane/spec/lane/{corner}/error_pass.dat"
-PORT = ROOT / "build/signoff/sawdex.sim.port/spec/port/tt/port.dat"
+PORT = ROOT / "build/signoff/sawdex.sim.port/spec/port/tt"
 MODEL = ROOT / "build/signoff/sawdex.sim.model/spec/model/tt"
 PERIOD = 100e-12
 
@@ -49,26 +49,26 @@ def eye_plot(corner):
 
 
 def port_plot():
-    """Echo below the launch and the two reflections against frequency."""
+    """Echo below the launch and the pin reflection against frequency, in each data state."""
     print(f"reading {PORT.relative_to(ROOT)}", flush=True)
-    record = wrdata.read(PORT, port_post.NAMES)
-    freq = record["frequency"]
-    launch = record["launch_re"] + 1j * record["launch_im"]
-    echo = record["echo_re"] + 1j * record["echo_im"]
-    gamma = record["gamma_re"] + 1j * record["gamma_im"]
-    far = record["far_re"] + 1j * record["far_im"]
-    band = freq <= 6e9
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.semilogx(freq[band] / 1e9, 20 * np.log10(np.abs(echo[band] / launch[band])), label="echo over launch")
-    axis.semilogx(freq[band] / 1e9, 20 * np.log10(np.abs(gamma[band])), label="return loss")
-    axis.semilogx(freq[band] / 1e9, 20 * np.log10(np.abs(far[band])), label="far-end reflection")
+    rejection = {}
+    for state, style in zip(port_post.STATES, ["-", "--"]):
+        record = port_post.read(PORT, state)
+        freq = record["frequency"]
+        band = freq <= 6e9
+        echo = np.abs(record["echo"][band] / record["launch"][band])
+        axis.semilogx(freq[band] / 1e9, 20 * np.log10(echo), style, color="C0", label=f"echo over launch, {state} high")
+        axis.semilogx(freq[band] / 1e9, 20 * np.log10(np.abs(record["reflection"][band])), style, color="C1",
+                      label=f"pin reflection, {state} high")
+        rejection[state] = port_post.figures(record)["echo_rejection"]
     axis.axvspan(1, 5, color="0.9")
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
-    rejection = isolation.echo_rejection_db(freq, echo, launch, 1e9, 5e9)
-    axis.set_title(f"port at tt: echo {rejection:.1f} dB below the launch, 1 to 5 GHz")
+    axis.legend(fontsize=7)
+    worse = isolation.worse_rejection_db(rejection)
+    axis.set_title(f"port at tt: echo {worse:.1f} dB below the launch, 1 to 5 GHz, worse state", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/port_tt.png", dpi=90)
     print("wrote doc/port_tt.png", flush=True)

@@ -113,3 +113,40 @@ def test_return_loss_sweep_ending_inside_the_band():
     freq = np.array([0.1e9, 1e9, 3e9])
     with pytest.raises(ValueError, match="does not reach"):
         isolation.return_loss_db(freq, np.full(freq.size, 0.1), 5e9)
+
+
+@pytest.mark.parametrize("order", [("txp", "txn"), ("txn", "txp")])
+def test_worse_rejection_is_the_smaller(order):
+    figures = dict(zip(order, [31.5, 24.0]))
+    print(f"states {figures}")
+    assert isolation.worse_rejection_db(figures) == pytest.approx(24.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [("txp", "txn"), ("txn", "txp")])
+def test_worse_reflection_is_the_larger(order):
+    figures = dict(zip(order, [-14.2, -12.9]))
+    print(f"states {figures}")
+    assert isolation.worse_reflection_db(figures) == pytest.approx(-12.9, abs=1e-12)
+
+
+def test_worse_of_one_state():
+    assert isolation.worse_rejection_db({"txp": 20.0}) == 20.0
+    assert isolation.worse_reflection_db({"txp": -20.0}) == -20.0
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({}, "no state"),
+    ({"txp": -14.0, "txn": None}, "missing"),
+    ({"txp": float("nan"), "txn": -14.0}, "not finite"),
+    ({"txp": -14.0, "txn": float("inf")}, "not finite"),
+])
+def test_worse_refuses_bad_states(figures, message):
+    with pytest.raises(ValueError, match=message):
+        isolation.worse_reflection_db(figures)
+    with pytest.raises(ValueError, match=message):
+        isolation.worse_rejection_db(figures)
+
+
+def test_worse_refuses_text():
+    with pytest.raises(ValueError):
+        isolation.worse_rejection_db({"txp": "n/a"})

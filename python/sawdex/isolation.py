@@ -65,3 +65,28 @@ def return_loss_db(freq, reflection, high):
     with np.errstate(divide="ignore"):
         loss = 20 * np.log10(reflection)
     return float(loss.max())
+
+
+def _states(by_state):
+    """Check a mapping of state names to figures and return it as floats."""
+    if not by_state:
+        raise ValueError("no state was given")
+    figures = {}
+    for state, figure in by_state.items():
+        if figure is None:
+            raise ValueError(f"the figure of state {state!r} is missing")
+        figure = float(figure)
+        if not np.isfinite(figure):
+            raise ValueError(f"the figure of state {state!r} is not finite")
+        figures[state] = figure
+    return figures
+
+
+def worse_rejection_db(by_state):
+    """Return the smallest rejection, in dB, of the data states given as {state: figure}."""
+    return min(_states(by_state).values())
+
+
+def worse_reflection_db(by_state):
+    """Return the largest reflection, in dB, of the data states given as {state: figure}."""
+    return max(_states(by_state).values())
