@@ -72,7 +72,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The run of 
 | `benches/model_long.py` (`make model-long`) | one period of 8b/10b-coded PRBS15 in each direction through the model at every corner, in Verilator, with the project's eye code. Its figures are in `doc/model_long.md`. |
 | `benches/logic.py` (logic) | the pattern logic's Icarus testbenches: PRBS against its polynomials, the 8b/10b coder against the standard's code groups, the reset test, loopback at several bit offsets, and both ends around the lane model with bits flipped on the line. Verilator lint and a Yosys synthesis check. |
 | `benches/flow.py` (flow) | the stock OpenROAD flow for ihp-sg13g2 on the pattern logic, then setup and hold slack at the slow and fast corners with a 5% derate and the violations left after routing |
-| `benches/port.sp` | echo at the receive-amplifier input against the launch, return loss at the pins, and the reflection of a silent far end |
+| `benches/port.sp` (port) | echo at the receive-amplifier input against a current driven across the driver's outputs, return loss at the pins, and the reflection of a silent end, each with the driver held in one data state and then the other. `benches/port_post.py` reports the worse state. |
 | `benches/tx.sp` | launch into a terminated line, the launch at each receive pair's own input, and the end's current, with the slicers clocked |
 | `benches/driver.sp` | the driver's operating points in each data state: off device share, saturation margins, predriver current and swing, output resistance. It simulates the schematic of tx_driver and hybrid_rc, because it probes their devices. |
 | `benches/txcore.sp` | the extracted core alone, for `signoff/txcore.toml` |
@@ -93,7 +93,7 @@ The coil model has no process corner, so each corner moves only its temperature.
 
 - The lane has no clock recovery. The benches place the slicer clocks from a first pass of the lane, or from the model's eye centres.
 - The lane makes one error in 2 of the 10 mismatch samples at tt (errors_mismatch). Each is an isolated one after a run of zeros whose peak at the slicer input is about 62 mV, which the slicer's tracking bandwidth and offset in that sample lose.
-- A silent end reflects about 0.22 of a wave from the far end (-13.0 dB against the own row's -13.98 dB), because the uncascoded receive inputs load the pins.
+- A silent end held in either data state reflects -10.3 to -10.8 dB of a wave from the far end against the specification's -13.98 dB, because the uncascoded receive inputs and the driver's output in its data state load the pins.
 - The start offset is 5.19 mV at tt against the own row's 5 mV.
 - The receive amplifier's bandwidth with both slicers as load is 4.3 to 4.9 GHz against the plan's 7 GHz.
 - The 12.5 Gb/s stretch row makes 18 errors at tt.
