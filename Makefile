@@ -23,19 +23,21 @@ lane: layout
 
 # fit the lane model at typical and compare it with the transistor lane
 model: layout
-	signoff sim signoff/sawdex.toml model --corner tt
+	signoff sim signoff/sawdex.toml model --corner tt -j 2
 
 # keep the typical fit beside the model, for the logic testbench around it
-model-parameters: model
-	{ echo "# Copied by make model-parameters from the model bench's run at tt"; \
-	  cat build/signoff/sawdex.sim.model/spec/model/tt/model_parameters.txt; } > model/parameters_tt.txt
+model-parameters: layout
+	signoff sim signoff/sawdex.toml model_fit --corner tt -j 2
+	{ echo "# Copied by make model-parameters from the model_fit bench's run at tt"; \
+	  cat build/signoff/sawdex.sim.model_fit/spec/model_fit/tt/model_parameters.txt; } > model/parameters_tt.txt
 
-# fit the model at every corner and run 8b/10b-coded PRBS15 records through it, outside CI
-# signoff sim exits non-zero away from tt, where the model_eye row has no transistor lane to
-# compare, so the script checks each corner's fit itself.
+# fit the model at every corner, take the offset sigmas from mismatch runs at typical, and run
+# 8b/10b-coded PRBS15 records through the model with its threshold swept both ways, outside CI
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 model-long: layout
-	signoff sim signoff/sawdex.toml model --corner $(MODEL_CORNERS) || true
+	signoff sim signoff/sawdex.toml model_fit --corner $(MODEL_CORNERS) -j 2
+	signoff sim signoff/sawdex.toml slicer --corner tt --samples 30 -j 2
+	signoff sim signoff/sawdex.toml rxamp --corner tt --samples 30 -j 2
 	python3 benches/model_long.py $(MODEL_CORNERS)
 
 # check the bench line's loss and match

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from sawdex import eye, wrdata  # noqa: E402
+from sawdex import eye, latch, pulse, wrdata  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
 lane = importlib.util.module_from_spec(spec)
@@ -21,15 +22,24 @@ spec.loader.exec_module(lane)
 
 PERIOD = 100e-12
 STEP = 2e-12
-RESPONSE_BITS = 32
+RATES = (("10g", 100e-12), ("12g5", 80e-12))
+CURSOR_STEP = 1e-12
 SLICER_CYCLES = 80
 SLICER_SPAN = 8e-3
+APERTURE_LEVEL = 40e-3
+APERTURE_SETTLE = 3
+APERTURE_EARLIEST = -120e-12
+APERTURE_LATEST = 8e-12
+APERTURE_SPACING = 2e-12
+APERTURE_CANDIDATES = np.arange(-60e-12, 60e-12, 0.25e-12)
 MODEL_PACKAGE = ROOT / "model" / "sawdex_model_pkg.sv"
 MODEL_SOURCES = [MODEL_PACKAGE, *sorted(set((ROOT / "model").glob("*.sv")) - {MODEL_PACKAGE})]
 MODEL_BENCH = ROOT / "benches" / "model" / "tb_lane_model.sv"
 
+# The record reaches the far end's latch and runs the cursor's tail after it.
+RESPONSE_BITS = int(np.ceil(lane.line_delay() / PERIOD)) + 3 + pulse.TAIL_LAST
 PULSE_SAVED = [f"v({node})" for end in lane.ENDS for node in (
-    f"pin{end}p", f"pin{end}n", f"x{end}.bp", f"x{end}.bn")]
+    f"pin{end}p", f"pin{end}n", f"x{end}.bp", f"x{end}.bn")] + ["v(xfar.xeven.ap)", "v(xfar.xeven.an)"]
 
 
 def deck_head(title):
@@ -62,16 +72,10 @@ def hybrid_output(record, end):
             - (record[f"v(pin{end}n)"] - record[f"v(x{end}.bn)"]))
 
 
-def pulse_responses(folder, vdd):
-    """Pulse responses of one bit, from a full-swing step of the near end and a run that stays low.
-
-    The driver switches fully, so a bit out of the balanced start is wider than half a
-    swing. Each pulse is taken instead as the step of a full swing less the same step one
-    bit later, halved, which holds for every bit after the first.
-    """
+def step_pair(folder, vdd):
+    """A full-swing step of the near end and a run that stays low, the far end idling balanced."""
     bits = RESPONSE_BITS + 1
-    start = lane.LEAD_BITS * PERIOD
-    stop = start + (bits + 1) * PERIOD
+    stop = lane.LEAD_BITS * PERIOD + (bits + 1) * PERIOD
     falls = {"near": 0.0, "far": 0.0}
     records = {}
     for name, near in (("low", [0] * bits), ("step", [0] + [1] * (bits - 1))):
@@ -79,22 +83,58 @@ def pulse_responses(folder, vdd):
                             saved=PULSE_SAVED)
         records[name] = lane.simulate(name, text.replace("* lane at", f"* {name} run, lane at"), folder, stop,
                                       saved=PULSE_SAVED)
+    return records
 
-    # resample the half step on the model's step from the edge, and take one bit of it
-    grid = start + PERIOD + STEP * np.arange(int(round(RESPONSE_BITS * PERIOD / STEP)))
-    shift = int(round(PERIOD / STEP))
+
+def half_step(records, probe, grid):
+    """Half the difference of the step and the low run, which is the response to a full swing."""
+    return (np.interp(grid, records["step"]["time"], probe(records["step"]))
+            - np.interp(grid, records["low"]["time"], probe(records["low"]))) / 2
+
+
+def port(end):
+    return lambda record: record[f"v(pin{end}p)"] - record[f"v(pin{end}n)"]
+
+
+def tracking_input(record):
+    """The far end's even latch input, its preamplifier's outputs."""
+    return record["v(xfar.xeven.ap)"] - record["v(xfar.xeven.an)"]
+
+
+def pulse_responses(records):
+    """Pulse responses of one bit on the model's step, from the edge of the full swing.
+
+    The driver switches fully, so a bit out of the balanced start is wider than half a
+    swing. Each pulse is taken instead as the step of a full swing less the same step one
+    bit later, halved, which holds for every bit after the first.
+    """
+    grid = lane.LEAD_BITS * PERIOD + PERIOD + STEP * np.arange(int(round(RESPONSE_BITS * PERIOD / STEP)))
 
     def response(probe):
-        half_step = (np.interp(grid, records["step"]["time"], probe(records["step"]))
-                     - np.interp(grid, records["low"]["time"], probe(records["low"]))) / 2
-        return half_step - np.concatenate([np.zeros(shift), half_step[:-shift]])
-
-    def port(end):
-        return lambda record: record[f"v(pin{end}p)"] - record[f"v(pin{end}n)"]
+        return pulse.one_bit(grid, half_step(records, probe, grid), PERIOD)
 
     return {"launch": response(port("near")),
             "echo": response(lambda record: hybrid_output(record, "near")),
             "through": response(lambda record: hybrid_output(record, "far"))}
+
+
+def pulse_cursors(records):
+    """Cursors of the through pulse at the far end's bridge and at its even latch, at each rate.
+
+    Every rate takes its pulse from the same step, run with the clocks at 5 GHz.
+    """
+    grid = np.arange(lane.LEAD_BITS * PERIOD, records["step"]["time"][-1], CURSOR_STEP)
+    figures = {}
+    for place, probe in (("bridge", lambda record: hybrid_output(record, "far")), ("latch", tracking_input)):
+        step = half_step(records, probe, grid)
+        for rate, period in RATES:
+            found = pulse.cursors(grid, pulse.one_bit(grid, step, period), period)
+            figures[f"{place}_cursor_mv_{rate}"] = 1e3 * found.cursor
+            figures[f"{place}_pre_pct_{rate}"] = 100 * found.pre
+            figures[f"{place}_post_pct_{rate}"] = 100 * found.post
+            if place == "bridge":
+                figures[f"{place}_tail_pct_{rate}"] = 100 * found.tail
+    return figures
 
 
 def receive_path(folder):
@@ -161,8 +201,49 @@ def crossing(frequency, magnitude, level, direction):
     return float(10 ** (np.log10(frequency[index]) + fraction * np.log10(frequency[index + 1] / frequency[index])))
 
 
-def slicer_offset(folder):
-    """Input at which the even slicer turns, from a slow ramp up and down at the amplifier's common mode."""
+def slicer_tracking(folder):
+    """Preamplifier gain and pole, and the latch's delay behind the preamplifier while it tracks, from an AC run."""
+    text = deck_head("slicer tracking AC run") + f"""
+* receive amplifier with its gates at vcm, whose outputs drive the slicers through the test source
+xamp vdd 0 vbrx vcm vcm vcm vcm ampp ampn rx_amp
+vtestp inp ampp dc 0 ac 0.5
+vtestn ampn inn dc 0 ac 0.5
+
+* slicers as in the lane end, the even one tracking at the operating point
+{slicers("inp", "inn")}
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 100meg 40g
+let preamp = (v(xeven.ap) - v(xeven.an)) / (v(inp) - v(inn))
+let follow = (v(rxep) - v(rxen)) / (v(xeven.ap) - v(xeven.an))
+let preamp_re = real(preamp)
+let preamp_im = imag(preamp)
+let follow_re = real(follow)
+let follow_im = imag(follow)
+wrdata slicer_ac.dat preamp_re preamp_im follow_re follow_im
+.endc
+.end
+"""
+    lane.ngspice("slicer_ac", text, folder)
+    record = wrdata.read(folder / "slicer_ac.dat", ["frequency", "preamp_re", "preamp_im", "follow_re", "follow_im"])
+    frequency = record["frequency"]
+    preamp = record["preamp_re"] + 1j * record["preamp_im"]
+    follow = record["follow_re"] + 1j * record["follow_im"]
+
+    # preamplifier gain at 100 MHz and its one pole
+    gain = float(abs(preamp[0]))
+    pole = 1 / (2 * np.pi * crossing(frequency, abs(preamp), gain / np.sqrt(2), "falls"))
+
+    # latch group delay behind the preamplifier at 2.5 GHz, a quarter of the bit rate
+    omega = 2 * np.pi * frequency
+    group = -np.gradient(np.unwrap(np.angle(follow)), omega)
+    delay = float(np.interp(np.log(2.5e9), np.log(frequency), group))
+    return gain, pole, delay
+
+
+def slicer_ramp(folder):
+    """Turning points of the even slicer on a slow ramp up and down at the amplifier's common mode."""
     cycle = 2 * PERIOD
     ramp = SLICER_CYCLES * cycle
     stop = 2 * ramp + cycle
@@ -192,18 +273,72 @@ wrdata slicer_ramp.dat v(inp) v(inn) v(rxep) v(rxen)
     crossings = 100e-12 + cycle * np.arange(int((stop - 100e-12) / cycle))
     decided = np.interp(crossings + 0.8 * PERIOD, record["time"], held) > 0
     level = np.interp(crossings, record["time"], into)
-    # Near its offset the latch may not settle within the hold, so a ramp can turn it more than
-    # once. Each ramp's turning point is the mean input over every change of decision on it.
-    rising = np.diff(level) > 0
-    turns = []
-    for part, name in ((rising, "rising"), (~rising, "falling")):
-        changes = np.flatnonzero(part & (decided[1:] != decided[:-1]))
-        if changes.size == 0:
-            raise RuntimeError(f"the slicer never turned on the {name} ramp of +-{SLICER_SPAN / 2 * 1e3:g} mV")
-        turns.append(np.mean((level[changes] + level[changes + 1]) / 2))
-        print(f"slicer: {changes.size} changes of decision on the {name} ramp, about {turns[-1] * 1e3:+.3f} mV",
-              flush=True)
-    return float(np.mean(turns))
+    rising, falling = latch.turning_points(level, decided)
+    print(f"slicer ramp: turns at {rising * 1e3:+.3f} mV rising and {falling * 1e3:+.3f} mV falling", flush=True)
+    return rising, falling
+
+
+def aperture_steps():
+    """Input steps of the aperture run, one for each test crossing of the even slicer, alternately up and down.
+
+    Each test crossing follows a crossing at the level before the step, so the latch comes
+    to it holding the other decision, and the next crossing settles it at the new level.
+    """
+    count = int(round((APERTURE_LATEST - APERTURE_EARLIEST) / APERTURE_SPACING)) + 1
+    cycle = 2 * PERIOD
+    tests = 100e-12 + cycle * (APERTURE_SETTLE + 2 * np.arange(count))
+    early = APERTURE_EARLIEST + APERTURE_SPACING * np.arange(count)
+    return tests + early, tests[-1] + 2 * cycle
+
+
+def slicer_aperture(folder, fitted):
+    """Instant after the clock crossing where the latch stops following, fitted to its decisions on swept steps."""
+    steps, stop = aperture_steps()
+    level = -APERTURE_LEVEL
+    points = [(0.0, level)]
+    for at in steps:
+        points += [(at, level), (at + STEP, -level)]
+        level = -level
+    source = " ".join(f"{at:.5e} {volts / 2:.5f}" for at, volts in points)
+    text = deck_head("slicer aperture run") + f"""
+* receive amplifier with its gates at vcm, whose outputs drive the slicers through the steps
+xamp vdd 0 vbrx vcm vcm vcm vcm ampp ampn rx_amp
+vstepp inp ampp pwl({source})
+vstepn ampn inn pwl({source})
+
+* slicers as in the lane end
+{slicers("inp", "inn")}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
+tran 1p {stop:.4e} 0 2p
+wrdata slicer_aperture.dat v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
+.endc
+.end
+"""
+    lane.ngspice("slicer_aperture", text, folder)
+    record = wrdata.read(folder / "slicer_aperture.dat",
+                         ["time", "v(inp)", "v(inn)", "v(rxep)", "v(rxen)", "v(rxop)", "v(rxon)"])
+    grid = np.arange(0.0, record["time"][-1], STEP)
+    into = np.interp(grid, record["time"], record["v(inp)"] - record["v(inn)"])
+
+    # read both slicers' decisions after the settling cycles, each with the decision it held before
+    runs = []
+    for phase, positive, negative in ((0.0, "v(rxep)", "v(rxen)"), (PERIOD, "v(rxop)", "v(rxon)")):
+        times = 100e-12 + phase + 2 * PERIOD * np.arange(int((stop - 100e-12 - phase - PERIOD) / (2 * PERIOD)))
+        held = np.interp(times + 0.8 * PERIOD, record["time"], record[positive] - record[negative]) > 0
+        runs.append((times[APERTURE_SETTLE:], held[APERTURE_SETTLE:], bool(held[APERTURE_SETTLE - 1])))
+
+    # fit the even slicer, whose test crossings the steps sweep, and check the odd one on the same input
+    times, held, last = runs[0]
+    aperture, wrong = latch.fit_aperture(fitted, grid, into, times, held, APERTURE_CANDIDATES, last)
+    found = replace(fitted, aperture=aperture)
+    times, held, last = runs[1]
+    wrong += int(np.count_nonzero(latch.decide(found, grid, into, times, last) != held))
+    print(f"slicer aperture: {aperture * 1e12:+.2f} ps, {wrong} of "
+          f"{sum(len(run[0]) for run in runs)} decisions of both slicers unmatched", flush=True)
+    return aperture, wrong
 
 
 def write_parameters(path, corner, scalars, vectors):
@@ -228,15 +363,15 @@ def icarus(folder):
     return ["vvp", "-n", str(binary)]
 
 
-def run_model(simulator, folder, parameters, sent, falls, name):
-    """Run the lane model on one record, each end sending its own bits."""
+def run_model(simulator, folder, parameters, sent, falls, name, extra=()):
+    """Run the lane model on one record, each end sending its own bits, with extra plusargs such as thresholds."""
     for end in lane.ENDS:
         (folder / f"{name}_{end}.txt").write_text("".join(map(str, sent[end])) + "\n")
     stop = lane.record_stop(len(sent["near"]), PERIOD)
     arguments = [f"+params={parameters}", f"+near={folder / f'{name}_near.txt'}",
                  f"+far={folder / f'{name}_far.txt'}", f"+out={folder / f'{name}.dat'}",
                  f"+start_ps={lane.LEAD_BITS * PERIOD * 1e12:.0f}", f"+stop_ps={stop * 1e12:.0f}",
-                 f"+near_fall_ps={falls['near'] * 1e12:.1f}", f"+far_fall_ps={falls['far'] * 1e12:.1f}"]
+                 f"+near_fall_ps={falls['near'] * 1e12:.1f}", f"+far_fall_ps={falls['far'] * 1e12:.1f}", *extra]
     began = time.monotonic()
     done = subprocess.run([*simulator, *arguments], capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
@@ -248,7 +383,7 @@ def run_model(simulator, folder, parameters, sent, falls, name):
 
 
 def model_lane(folder, parameters, bits):
-    """Find the model's eye centres, clock its slicers there and count its errors."""
+    """Find the model's eye centres, clock its slicers one tracking delay after them, as the lane does, and count its errors."""
     start = lane.LEAD_BITS * PERIOD
     received = lane.received_bits(bits)
     sent = {"near": bits, "far": received["near"]}
@@ -256,17 +391,17 @@ def model_lane(folder, parameters, bits):
     record = run_model(simulator, folder, parameters, sent, {"near": 0.0, "far": 0.0}, "model_eye_pass")
     eyes = {end: eye.measure(record["time"], record[f"{end}_in"], PERIOD, start, received[end]) for end in lane.ENDS}
 
-    # keep the delay from launch to the eye centre, which clocks the slicers of the logic testbench
-    delay = np.mean([eyes[end].first_sample - start for end in lane.ENDS])
+    # keep the delay from launch to the clock crossing, which clocks the slicers of the logic testbench
+    delay = np.mean([eyes[end].first_sample - start for end in lane.ENDS]) + lane.APERTURE
     with open(parameters, "a") as file:
         file.write(f"sample_delay 1 {delay:.6e}\n")
-    record = run_model(simulator, folder, parameters, sent, {end: eyes[end].first_sample for end in lane.ENDS},
-                       "model_error_pass")
+    falls = {end: eyes[end].first_sample + lane.APERTURE for end in lane.ENDS}
+    record = run_model(simulator, folder, parameters, sent, falls, "model_error_pass")
     final, wrong = {}, 0
     for end in lane.ENDS:
         final[end] = eye.measure(record["time"], record[f"{end}_in"], PERIOD, start, received[end])
         wrong += lane.slicer_errors(record["time"], record[f"{end}_even"], record[f"{end}_odd"],
-                                    eyes[end].sample_times(len(bits)), received[end], PERIOD)
+                                    eyes[end].sample_times(len(bits)) + lane.APERTURE, received[end], PERIOD)
         print(f"model {end} end: eye {final[end].height * 1e3:.1f} mV, {final[end].width:.3f} UI", flush=True)
     return final, eyes, wrong
 
@@ -298,10 +433,17 @@ def main():
     bits = lane.pattern()
 
     # fit the model from block runs at this corner
-    print(f"block runs at {corner}: a full-swing step of the near end, receive path AC, slicer ramp", flush=True)
-    responses = pulse_responses(folder, vdd)
+    print(f"block runs at {corner}: a full-swing step of the near end, receive path AC, slicer AC, ramp and steps",
+          flush=True)
+    records = step_pair(folder, vdd)
+    responses = pulse_responses(records)
+    cursors = pulse_cursors(records)
     coupling_gain, coupling_corner, amplifier_gain, bandwidth = receive_path(folder)
-    offset = slicer_offset(folder)
+    preamp_gain, pole, latch_delay = slicer_tracking(folder)
+    rising, falling = slicer_ramp(folder)
+    fitted = latch.Latch(pole=pole, delay=latch_delay, aperture=0.0, offset=(rising + falling) / 2,
+                         memory=(rising - falling) / 2)
+    aperture, unmatched = slicer_aperture(folder, fitted)
 
     # move the through response to the bit's arrival at the far end, where the line delivers it
     delay_steps = int(round(lane.line_delay() / STEP))
@@ -309,7 +451,9 @@ def main():
     launch = responses["launch"][:delay_steps]
     scalars = {"step": STEP, "period": PERIOD, "line_delay": delay_steps * STEP,
                "coupling_gain": coupling_gain, "coupling_corner": coupling_corner,
-               "amplifier_gain": amplifier_gain, "amplifier_bandwidth": bandwidth, "slicer_offset": offset}
+               "amplifier_gain": amplifier_gain, "amplifier_bandwidth": bandwidth,
+               "slicer_pole": fitted.pole, "slicer_delay": fitted.delay, "slicer_aperture": aperture,
+               "slicer_offset": fitted.offset, "slicer_memory": fitted.memory}
     parameters = folder / "model_parameters.txt"
     write_parameters(parameters, corner, scalars, {"launch": launch, "through": through, "echo": responses["echo"]})
     print(f"parameters written to {parameters}", flush=True)
@@ -324,7 +468,15 @@ def main():
     print(f"coupling_corner_mhz = {coupling_corner / 1e6:.2f}")
     print(f"amplifier_gain = {amplifier_gain:.4f}")
     print(f"amplifier_bandwidth_ghz = {bandwidth / 1e9:.3f}")
-    print(f"slicer_offset_mv = {offset * 1e3:.3f}")
+    print(f"preamp_gain = {preamp_gain:.3f}")
+    print(f"slicer_pole_ps = {fitted.pole * 1e12:.2f}")
+    print(f"slicer_delay_ps = {fitted.delay * 1e12:.2f}")
+    print(f"slicer_aperture_ps = {aperture * 1e12:.2f}")
+    print(f"slicer_unmatched = {unmatched}")
+    print(f"slicer_offset_mv = {fitted.offset * 1e3:.3f}")
+    print(f"slicer_memory_mv = {fitted.memory * 1e3:.3f}")
+    for name, value in cursors.items():
+        print(f"{name} = {value:.2f}")
     print(f"errors = {model_errors}")
     print(f"eye_height_mv = {model_height * 1e3:.2f}")
     print(f"eye_width_ui = {min(e.width for e in model_eyes.values()):.4f}")

@@ -1,5 +1,6 @@
-"""Long model records: 8b/10b-coded PRBS15 through the lane model at each corner."""
+"""Long model records: 8b/10b-coded PRBS15 through the lane model at each corner, and its voltage margin."""
 import argparse
+import csv
 import importlib.util
 import shutil
 import subprocess
@@ -21,9 +22,13 @@ model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model)
 lane = model.lane
 
-FITTED = ROOT / "build" / "signoff" / "sawdex.sim.model" / "spec" / "model"
+FITTED = ROOT / "build" / "signoff" / "sawdex.sim.model_fit" / "spec" / "model_fit"
+MISMATCH = {"slicer": "offset_mv", "rxamp": "out_offset_mv"}
 WORK = ROOT / "build" / "model_long"
 REPORT = ROOT / "doc" / "model_long.md"
+MARGIN_LIMIT = 100e-3
+MARGIN_STEPS = 8
+THIN = 10
 
 
 def build():
@@ -43,31 +48,56 @@ def build():
     return [str(WORK / "obj_dir" / "lane_model")]
 
 
-def corner_record(simulator, corner, near):
-    """Eyes and errors of both ends at one corner."""
+def offset_sigma(name, figure):
+    """Sigma of one offset figure over the mismatch samples of a signoff sim run at tt."""
+    path = ROOT / "build" / "signoff" / f"sawdex.sim.{name}" / "spec" / "values.csv"
+    if not path.is_file():
+        raise RuntimeError(f"{path} is missing: run 'signoff sim signoff/sawdex.toml {name} --corner tt "
+                           f"--samples 30 -j 2' first")
+    with open(path, newline="") as file:
+        rows = [row for row in csv.DictReader(file)
+                if row["figure"] == f"{name}.{figure}" and row["corner"].startswith("tt_sample_")]
+    if len(rows) < 30:
+        raise RuntimeError(f"{path} holds {len(rows)} mismatch samples of {name}.{figure}, not 30")
+    values = np.array([float(row["value"]) for row in rows]) * 1e-3
+    return float(np.std(values, ddof=1)), len(rows)
+
+
+def corner_fit(corner):
+    """The fitted parameters of one corner and the delay from launch to the clock crossing."""
     parameters = FITTED / corner / "model_parameters.txt"
     log = FITTED / corner / "command.log"
     if not log.is_file() or "eye_height_mv = " not in log.read_text() or not parameters.is_file():
         raise RuntimeError(f"{parameters} is missing: fit the model with "
-                           f"'signoff sim signoff/sawdex.toml model --corner {corner}' first")
+                           f"'signoff sim signoff/sawdex.toml model_fit --corner {corner} -j 2' first")
+    delays = [float(line.split()[2]) for line in parameters.read_text().splitlines()
+              if line.startswith("sample_delay ")]
+    if len(delays) != 1:
+        raise RuntimeError(f"{parameters} holds no single sample_delay")
+    return parameters, delays[0]
+
+
+def corner_record(simulator, corner, near):
+    """Eyes and errors of both ends at one corner, and the threshold shifts either way that keep them error-free."""
+    parameters, sample_delay = corner_fit(corner)
     folder = WORK / corner
     folder.mkdir(parents=True, exist_ok=True)
     half = len(near) // 2
     received = {"near": near[half:] + near[:half], "far": near}
+    sent = {"near": near, "far": received["near"]}
     start = lane.LEAD_BITS * model.PERIOD
 
-    # clock the slicers where the model bench found the lane pattern's eye centres, and count every bit
-    sample_delay = next(float(line.split()[2]) for line in parameters.read_text().splitlines()
-                        if line.startswith("sample_delay "))
+    # clock the slicers where the model bench clocked them on the lane pattern, and count every bit
     first = start + sample_delay
-    record = model.run_model(simulator, folder, parameters, {"near": near, "far": received["near"]},
-                             {"near": first, "far": first}, "error_pass")
-    result = {"errors": 0, "height": np.inf, "width": np.inf}
-    for end in lane.ENDS:
-        result["errors"] += lane.slicer_errors(record["time"], record[f"{end}_even"], record[f"{end}_odd"],
-                                               first + model.PERIOD * np.arange(len(near)), received[end],
-                                               model.PERIOD)
+    crossings = first + model.PERIOD * np.arange(len(near))
 
+    def errors(record):
+        return sum(lane.slicer_errors(record["time"], record[f"{end}_even"], record[f"{end}_odd"], crossings,
+                                      received[end], model.PERIOD) for end in lane.ENDS)
+
+    record = model.run_model(simulator, folder, parameters, sent, {"near": first, "far": first}, "error_pass")
+    result = {"errors": errors(record), "height": np.inf, "width": np.inf}
+    for end in lane.ENDS:
         # a long record may close the eye, which the eye code refuses to measure
         try:
             final = eye.measure(record["time"], record[f"{end}_in"], model.PERIOD, start, received[end])
@@ -80,6 +110,30 @@ def corner_record(simulator, corner, near):
         result["height"] = min(result["height"], final.height)
         result["width"] = min(result["width"], final.width)
         print(f"{corner} {end} end: eye {final.height * 1e3:.1f} mV, {final.width:.3f} UI", flush=True)
+    del record
+
+    # bisect each way between a shift without errors and one with, a fixed number of steps
+    result["margins"] = []
+    for sign, name in ((1, "up"), (-1, "down")):
+        def shifted(shift):
+            extra = [f"+threshold_mv={sign * shift * 1e3:.4f}", f"+every={THIN}"]
+            return errors(model.run_model(simulator, folder, parameters, sent, {"near": first, "far": first},
+                                          f"shift_{name}", extra))
+
+        if result["errors"]:
+            result["margins"].append(0.0)
+            continue
+        if shifted(MARGIN_LIMIT) == 0:
+            raise RuntimeError(f"{corner}: a shift of {MARGIN_LIMIT * 1e3:g} mV {name} makes no error")
+        passing, failing = 0.0, MARGIN_LIMIT
+        for _ in range(MARGIN_STEPS):
+            middle = (passing + failing) / 2
+            if shifted(middle):
+                failing = middle
+            else:
+                passing = middle
+        print(f"{corner}: no error with the threshold up to {passing * 1e3:.1f} mV {name}", flush=True)
+        result["margins"].append(passing)
     return result
 
 
@@ -90,6 +144,14 @@ def main():
                         help="coded bytes of the record, one PRBS15 period by default")
     args = parser.parse_args()
     args.corners = args.corners.split(",")
+
+    # combine the receive amplifier's output offset and the slicer's input offset from their mismatch runs
+    sigmas = {name: offset_sigma(name, figure) for name, figure in MISMATCH.items()}
+    combined = float(np.sqrt(sum(sigma ** 2 for sigma, _ in sigmas.values())))
+    print("offset sigma at tt: " + ", ".join(f"{name} {sigma * 1e3:.2f} mV over {count} samples"
+                                             for name, (sigma, count) in sigmas.items())
+          + f", combined {combined * 1e3:.2f} mV", flush=True)
+
     near = make_pattern.pattern(args.symbols, order=15)
     print(f"record: {len(near)} bits of 8b/10b-coded PRBS15, the far end half a record ahead", flush=True)
     simulator = build()
@@ -97,21 +159,35 @@ def main():
     for corner in args.corners:
         result = corner_record(simulator, corner, near)
         height = f"{result['height'] * 1e3:.1f}" if result["height"] > 0 else "closed"
-        rows.append(f"| {corner} | {len(near)} | {height} | {result['width']:.3f} | {result['errors']} |")
+        up, down = result["margins"]
+        print(f"{corner}: voltage margin {min(up, down) * 1e3:.1f} mV against three sigma of "
+              f"{3 * combined * 1e3:.1f} mV", flush=True)
+        rows.append(f"| {corner} | {len(near)} | {height} | {result['width']:.3f} | {result['errors']} | "
+                    f"{up * 1e3:.1f} | {down * 1e3:.1f} | {min(up, down) * 1e3:.1f} | {3 * combined * 1e3:.1f} |")
 
-    # record the figures beside the run that made them
-    fitted = ", ".join(f"build/signoff/sawdex.sim.model/spec/model/{corner}" for corner in args.corners)
+    # record the figures beside the runs that made them
+    step = MARGIN_LIMIT / 2 ** MARGIN_STEPS
+    fitted = ", ".join(f"build/signoff/sawdex.sim.model_fit/spec/model_fit/{corner}" for corner in args.corners)
+    sigma_text = " and ".join(f"{sigma * 1e3:.2f} mV for {name} ({count} samples)"
+                              for name, (sigma, count) in sigmas.items())
     REPORT.write_text(
         "# Long model records\n\n"
         "Generated by benches/model_long.py, the last step of `make model-long`, do not edit.\n\n"
-        f"The lane model, fitted at each corner by a `signoff sim` run of the model bench ({fitted}), ran "
+        f"The lane model, fitted at each corner by a `signoff sim` run of the model_fit bench ({fitted}), ran "
         f"{len(near)} bits of 8b/10b-coded PRBS15 in each direction at once, the far end half a record "
         "ahead, in Verilator. The eyes are the worse of the two ends at the slicer input, measured with "
-        "the project's eye code, and the errors are counted with the slicers clocked where the model bench "
-        "found the eye centres of the 130-bit lane pattern (sample_delay). "
-        "These figures come from the model, not from transistors.\n\n"
-        "| corner | bits a direction | eye height (mV) | eye width (UI) | errors, both directions |\n"
-        "|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
+        "the project's eye code. The slicers are clocked as the transistor lane clocks its own, one "
+        "tracking delay (43 ps) after the eye centres that the model bench found on the 130-bit lane pattern, "
+        "and every bit is counted. These figures come from the model, not from transistors.\n\n"
+        "The threshold of all four slicers is then shifted up and down together (`+threshold_mv`), each "
+        f"way by bisection in {MARGIN_STEPS} steps from a shift of {MARGIN_LIMIT * 1e3:g} mV, which must make errors. "
+        f"The margin is the largest shift without an error, to within {step * 1e3:.2f} mV, and the voltage "
+        "margin is the smaller of the two. Beside it stands three sigma of the receive amplifier's output "
+        "offset and the slicer's input offset combined, whose sigmas come from `signoff sim` runs of the rxamp "
+        f"and slicer benches at tt with 30 mismatch samples each: {sigma_text}.\n\n"
+        "| corner | bits a direction | eye height (mV) | eye width (UI) | errors, both directions | "
+        "margin up (mV) | margin down (mV) | voltage margin (mV) | three sigma of offset (mV) |\n"
+        "|---|---|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
     print(f"wrote {REPORT}")
 
 

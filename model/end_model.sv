@@ -1,6 +1,8 @@
 // Lane end model
 `timescale 1ps / 1fs
-module end_model (
+module end_model #(
+  parameter NAME = "near"
+) (
   input  logic tick,
   input  logic bit_clock,
   input  logic data,
@@ -27,6 +29,6 @@ module end_model (
   amplifier_model amplifier (.tick, .gates, .out(slicer_in));
 
   // half-rate slicers, even holding from the falling clock and odd from the rising one
-  slicer_model even_slicer (.clock, .in(slicer_in), .decision(even));
-  slicer_model odd_slicer (.clock(clock_bar), .in(slicer_in), .decision(odd));
+  slicer_model #(.END(NAME), .PHASE("even")) even_slicer (.tick, .clock, .in(slicer_in), .decision(even));
+  slicer_model #(.END(NAME), .PHASE("odd")) odd_slicer (.tick, .clock(clock_bar), .in(slicer_in), .decision(odd));
 endmodule

@@ -34,14 +34,14 @@ module lane_model (
     forever #(half_step) tick = ~tick;
   end
 
-  end_model near_end (.tick, .bit_clock(near_bit_clock), .data(near_data), .valid(near_valid),
-                      .clock(near_clock), .arrived_strobe(to_near_strobe), .arrived_symbol(to_near_symbol),
-                      .strobe(near_strobe), .symbol(near_symbol), .launch(near_launch),
-                      .slicer_in(near_slicer_in), .even(near_even), .odd(near_odd));
-  end_model far_end (.tick, .bit_clock(far_bit_clock), .data(far_data), .valid(far_valid),
-                     .clock(far_clock), .arrived_strobe(to_far_strobe), .arrived_symbol(to_far_symbol),
-                     .strobe(far_strobe), .symbol(far_symbol), .launch(far_launch),
-                     .slicer_in(far_slicer_in), .even(far_even), .odd(far_odd));
+  end_model #(.NAME("near")) near_end (.tick, .bit_clock(near_bit_clock), .data(near_data), .valid(near_valid),
+                                       .clock(near_clock), .arrived_strobe(to_near_strobe), .arrived_symbol(to_near_symbol),
+                                       .strobe(near_strobe), .symbol(near_symbol), .launch(near_launch),
+                                       .slicer_in(near_slicer_in), .even(near_even), .odd(near_odd));
+  end_model #(.NAME("far")) far_end (.tick, .bit_clock(far_bit_clock), .data(far_data), .valid(far_valid),
+                                     .clock(far_clock), .arrived_strobe(to_far_strobe), .arrived_symbol(to_far_symbol),
+                                     .strobe(far_strobe), .symbol(far_symbol), .launch(far_launch),
+                                     .slicer_in(far_slicer_in), .even(far_even), .odd(far_odd));
   line_model line (.near_strobe, .near_symbol, .far_strobe, .far_symbol,
                    .to_near_strobe, .to_near_symbol, .to_far_strobe, .to_far_symbol);
 endmodule

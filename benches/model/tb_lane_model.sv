@@ -10,7 +10,7 @@ module tb_lane_model;
   logic near_even, near_odd, far_even, far_odd;
   string near_bits, far_bits, out_path;
   real start, stop, near_fall, far_fall;
-  int out;
+  int out, every = 1, ticks = 0;
 
   lane_model dut (.near_bit_clock(bit_clock), .near_data, .near_valid(valid), .near_clock,
                   .far_bit_clock(bit_clock), .far_data, .far_valid(valid), .far_clock,
@@ -51,6 +51,8 @@ module tb_lane_model;
     if (!$value$plusargs("stop_ps=%f", stop)) $fatal(1, "bench: give +stop_ps=T");
     if (!$value$plusargs("near_fall_ps=%f", near_fall)) $fatal(1, "bench: give +near_fall_ps=T");
     if (!$value$plusargs("far_fall_ps=%f", far_fall)) $fatal(1, "bench: give +far_fall_ps=T");
+    void'($value$plusargs("every=%d", every));
+    if (every < 1) $fatal(1, "bench: +every must be a whole number of steps");
     if (near_bits.len() != far_bits.len()) $fatal(1, "bench: the two ends send records of unequal length");
     $display("bench: %0d bits from %.0f ps, record to %.0f ps", near_bits.len(), start, stop);
   end
@@ -90,7 +92,9 @@ module tb_lane_model;
     end
   end
 
-  // write the slicer inputs and decisions at every model step, half a step after they change
+  // write the slicer inputs and decisions at every model step, or every few, half a step after they change
+  // A run that only counts errors may thin the record, because each decision is read most of a
+  // bit after it changes.
   initial begin
     #0;
     out = $fopen(out_path, "w");
@@ -101,8 +105,10 @@ module tb_lane_model;
     $display("bench: model done at %.0f ps", $realtime);
     $finish;
   end
-  always @(negedge dut.tick)
-    if (out != 0)
+  always @(negedge dut.tick) begin
+    if (out != 0 && ticks % every == 0)
       $fdisplay(out, "%.10e %.6e %.6e %0d %0d %0d %0d", $realtime * 1e-12, near_slicer_in, far_slicer_in,
                near_even ? 1 : -1, near_odd ? 1 : -1, far_even ? 1 : -1, far_odd ? 1 : -1);
+    ticks++;
+  end
 endmodule
