@@ -29,8 +29,7 @@ module slicer_model #(
     share = step / (pole + step);
     step = step * 1e12;
     lag = (delay - aperture) * 1e12;
-    if (lag < 0 || lag > (HISTORY - 2) * step)
-      $fatal(1, "model: the slicer stops following %.1f ps after its input's delay, outside its history", -lag);
+    if (lag > (HISTORY - 2) * step) $fatal(1, "model: the slicer looks back %.1f ps, past its history", lag);
 
     // add the threshold shifts in mV, for every slicer and for this one
     threshold = offset;
@@ -53,10 +52,12 @@ module slicer_model #(
   end
 
   // regenerate from the preamplifier output as the latch held it, pulled toward the last decision
+  // A latch that follows past its own delay decides that much after the clock crossing.
   always @(negedge clock) begin
     real back, level;
     int older;
-    back = (newest_at - ($realtime - lag)) / step;
+    if (lag < 0) #(-lag);
+    back = (newest_at - $realtime + (lag > 0 ? lag : 0)) / step;
     if (back < 0) back = 0;
     older = $rtoi(back);
     level = history[(newest - older + HISTORY) % HISTORY];
