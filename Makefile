@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup pattern layout rules test pytest signoff crossings lane line model model-parameters model-long plots clean
+.PHONY: all setup pattern layout rules test pytest signoff crossings lane line model model-parameters model-long model-known-answer plots clean
 
 all: pattern layout
 
@@ -39,6 +39,14 @@ model-long: layout
 	signoff sim signoff/sawdex.toml slicer --corner tt --samples 30 -j 2
 	signoff sim signoff/sawdex.toml rxamp --corner tt --samples 30 -j 2
 	python3 benches/model_long.py $(MODEL_CORNERS)
+
+# run the lane at tt without mismatch and in mismatch samples 5 and 6 with the slicers' inner nodes saved,
+# then the model at tt given each run's offsets against the nominal run, outside CI
+model-known-answer: layout
+	signoff sim signoff/sawdex.toml model_fit --corner tt -j 2
+	signoff sim benches/known_answer.toml lane_probe --corner tt --samples 0 -j 2 --out build/signoff/known_answer_nominal
+	signoff sim benches/known_answer.toml lane_probe --corner tt --samples 6 -j 2 --out build/signoff/known_answer
+	python3 benches/model_known_answer.py compare --samples 5,6
 
 # check the bench line's loss and match
 line:
