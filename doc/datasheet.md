@@ -115,7 +115,7 @@ Three own rows of this table are missed in that run: start_offset, errors_mismat
 
 ## Lane model
 
-The real-number SystemVerilog model in `model/` is one lane end (`end_model`) and the line (`line_model`), joined into `lane_model`. It runs in Icarus (iverilog -g2012) and in Verilator 5 (`--binary --timing`), and both give the same samples on the lane pattern. You fit it at a corner with `signoff sim signoff/sawdex.toml model --corner C`, which writes `model_parameters.txt` into the bench's run folder, and you pass that file to the model as `+params=FILE`. `model/parameters_tt.txt` holds the fit at tt (`make model-parameters`).
+The real-number SystemVerilog model in `model/` is one lane end (`end_model`) and the line (`line_model`), joined into `lane_model`. It runs in Icarus (iverilog -g2012) and in Verilator 5 (`--binary --timing`), and both give the same samples on the lane pattern. You fit it at a corner with `signoff sim signoff/sawdex.toml model_fit --corner C -j 2`, which writes `model_parameters.txt` into the bench's run folder, and you pass that file to the model as `+params=FILE`. You can shift the slicers' threshold with `+threshold_mv=MV` for all four and `+threshold_END_PHASE_mv=MV` for one (such as `+threshold_far_even_mv=5`). `model/parameters_tt.txt` holds the fit at tt (`make model-parameters`).
 
 | Part | Equation | Parameters |
 |---|---|---|
@@ -124,20 +124,20 @@ The real-number SystemVerilog model in `model/` is one lane end (`end_model`) an
 | hybrid | bridge = through pulses of the arrived bits + echo pulses of the own bits | through, echo |
 | AC coupling | gates = gain x bridge x s tau / (1 + s tau) | coupling_gain, coupling_corner |
 | receive amplifier | out = gain x gates / (1 + s / (2 pi bandwidth)) | amplifier_gain, amplifier_bandwidth |
-| slicer | decision = out > offset on the falling clock | slicer_offset |
+| slicer | out through one pole of unity gain, read delay - aperture before the falling clock, plus memory toward the last decision, decided against offset + threshold | slicer_pole, slicer_delay, slicer_aperture, slicer_offset, slicer_memory |
 
-The pulses are measured on the lane's own circuit with txcore extracted, so the line's loss and the reflections at both ends are inside them. The model starts from rest, as the transistor lane does. At tt its eye on the 130-bit pattern is within model_eye of the transistor lane's (results above).
+The launch, through and echo pulses are measured on the transistor lane itself, both ends over the bench line with txcore extracted, so the line's loss and the reflections at both ends are inside them. model_eye therefore checks the superposition of those pulses and the fit of the receive path and the slicer, not a model of the line or the hybrid. The slicer's parameters come from runs of the receive amplifier driving both slicers at the same corner. The model starts from rest, as the transistor lane does. At tt its eye on the 130-bit pattern is within model_eye of the transistor lane's (results above).
 
-`make model-long` fits the model at every corner and runs one period of 8b/10b-coded PRBS15 in each direction, 40950 bits, through Verilator. The figures below come from that target's run on this tree and are kept in `doc/model_long.md`. They come from the model, not from transistors.
+`make model-long` fits the model at every corner and runs one period of 8b/10b-coded PRBS15 in each direction, 40950 bits, through Verilator, with the threshold of all four slicers swept up and down. The figures below come from that target's run on commit 1e0e46f and are kept in the Long model records, which the target writes. They come from the model, not from transistors. The voltage margin is the smaller shift either way with no error, and three sigma of the receive amplifier's and the slicer's offsets combined is 19.6 mV (rx_offset and slicer_offset, 30 mismatch samples at tt).
 
-| Corner | Eye height (mV) | Eye width (UI) | Errors, both directions |
-|---|---|---|---|
-| tt | 99.9 | 0.610 | 0 |
-| ss_hot | 68.4 | 0.534 | 0 |
-| ss_cold | 81.3 | 0.556 | 0 |
-| ff_cold | 99.3 | 0.571 | 0 |
+| Corner | Eye height (mV) | Eye width (UI) | Errors, both directions | Voltage margin (mV) |
+|---|---|---|---|---|
+| tt | 100.0 | 0.609 | 0 | 5.9 |
+| ss_hot | 69.0 | 0.535 | 26 | 0 |
+| ss_cold | 81.9 | 0.556 | 12 | 0 |
+| ff_cold | 99.0 | 0.569 | 0 | 5.1 |
 
-The long records close the eye by about a third against the 130-bit pattern, because they reach longer runs of disparity. The through pulse carries a tail of about -5 mV a bit at the bridge for ten bits, and the echo carries the far end's reflection 13 bits after each bit.
+The long records close the eye by about a third against the 130-bit pattern, because they reach longer runs of disparity. The through pulse carries a tail of about -5 mV a bit at the bridge for ten bits, and the echo carries the far end's reflection 13 bits after each bit. The slicer's preamplifier pole and reading point take most of the remaining eye, so the model makes errors at ss_hot and ss_cold with no shift. Against mismatch samples 5 and 6 of the lane, the model given each sample's offsets misses the one error that each makes by 9 to 14 mV of threshold (Lane model design notes, section Known answer against mismatch samples 5 and 6), so these margins are likely to be optimistic.
 
 ## Pattern logic
 

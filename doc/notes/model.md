@@ -1,6 +1,6 @@
 # Lane model
 
-The lane model in model/ is a real-number SystemVerilog model of one lane end and the line. Every part steps on a common 2 ps tick, half a step off the bit grid so that no tick meets a bit boundary. You fit it at a corner with the model bench (`make model`, or `signoff sim signoff/sawdex.toml model --corner C`), which writes `model_parameters.txt` into the bench's run folder.
+The lane model in model/ is a real-number SystemVerilog model of one lane end and the line. Every part steps on a common 2 ps tick, half a step off the bit grid so that no tick meets a bit boundary. You fit it at a corner with the model_fit bench (`signoff sim signoff/sawdex.toml model_fit --corner C -j 2`), which writes `model_parameters.txt` into the bench's run folder. The model bench (`make model`) runs the same fit at tt and then the transistor lane beside it.
 
 | part | file | what it computes | parameters and the block run that gives them |
 |---|---|---|---|
@@ -9,15 +9,95 @@ The lane model in model/ is a real-number SystemVerilog model of one lane end an
 | hybrid | hybrid_model.sv | bridge output (A+ - B+) - (A- - B-), the far end's arrived bits through the through response plus this end's bits through the echo response | through, echo: one-bit pulses at the bridge, from the step run |
 | AC coupling | coupling_model.sv | gates = gain x bridge x s tau / (1 + s tau) | coupling_gain at 1 GHz and coupling_corner, from the receive-path AC run |
 | receive amplifier | amplifier_model.sv | one pole, out = gain x gates / (1 + s / (2 pi bandwidth)) | amplifier_gain at 100 MHz and amplifier_bandwidth, from the same AC run |
-| slicer | slicer_model.sv | decision = in > offset on the falling clock, held until the next | slicer_offset, from a slow ramp up and down through both slicers |
+| slicer | slicer_model.sv | the input through one pole of unity gain, read one tracking delay less the aperture before the falling clock, pulled toward the last decision, and compared with the threshold | slicer_pole and slicer_delay from the slicer AC run, slicer_offset and slicer_memory from a slow ramp up and down, slicer_aperture from swept steps |
 
-The step run is two transients of the lane bench's own circuit, both ends over the bench line with txcore extracted. In the first the near end sends one bit low and then a long run of ones while the far end idles balanced, and in the second the near end stays low. Half their difference is the response to a full swing, and that step less itself one bit later is the pulse of one bit. The far end's reflection and the line's loss are therefore inside the through and echo pulses, and the line part carries only the delay. The launch pulse stops where the first reflection returns to the near port.
+The step run is two transients of the lane bench's own circuit, both ends over the bench line with txcore extracted. In the first the near end sends one bit low and then a long run of ones while the far end idles balanced, and in the second the near end stays low. Half their difference is the response to a full swing, and that step less itself one bit later is the pulse of one bit. The far end's reflection and the line's loss are therefore inside the through and echo pulses, and the line part carries only the delay. The launch pulse is cut one line delay after its bit, when the wave reaches the far end, so it holds no reflection from the far end.
 
 The model starts from rest, as the transistor lane does: before the first bit every symbol is 0, the filters are at zero, and the driver idles balanced.
 
+## Slicer
+
+The slicer model passes its input through one pole of unity gain, the preamplifier referred to its input, and keeps a short history of that output. On each falling clock the latch reads the history slicer_delay less slicer_aperture before the crossing, adds slicer_memory toward its last decision, and decides against the threshold. Where the aperture is longer than the delay, the latch reads the preamplifier after the crossing and decides that much later. The threshold is slicer_offset plus two plusargs in mV, `+threshold_mv` for every slicer and `+threshold_END_PHASE_mv` for one (such as `+threshold_far_even_mv`).
+
+Each parameter comes from a run of the receive amplifier with its gates at vcm driving both slicers, as in the lane end:
+
+| Parameter | Run | Fit |
+|---|---|---|
+| slicer_pole | AC, the even slicer tracking | the -3 dB point of the preamplifier's outputs against its inputs |
+| slicer_delay | the same AC run | the group delay of the latch outputs behind the preamplifier's at 2.5 GHz |
+| slicer_offset, slicer_memory | a ramp of 8 mV up and down over 80 clock cycles each way | the mean and half the difference of the turning points on the two ramps |
+| slicer_aperture | steps of 40 mV either way, swept from 120 ps before to 8 ps after the even slicer's crossing | the middle of the widest run of candidate apertures that decide as the latch did; the odd slicer is checked on the same input |
+
+The model_fit bench's runs at each corner on commit 1e0e46f, txcore extracted (`signoff sim signoff/sawdex.toml model_fit --corner C -j 2 --out build/signoff/fit_C`), gave these fits:
+
+| Parameter | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| preamplifier gain at 100 MHz | 3.06 | 2.30 | 3.24 | 3.10 |
+| slicer_pole (ps) | 37.1 | 43.6 | 41.7 | 33.3 |
+| slicer_delay (ps) | 13.8 | 16.1 | 15.2 | 12.1 |
+| slicer_aperture (ps) | +12.4 | +11.9 | +15.4 | +9.4 |
+| slicer_offset (mV) | -0.000 | +0.057 | -0.001 | -0.000 |
+| slicer_memory (mV) | 0.39 | 1.04 | 1.50 | 0.08 |
+| aperture decisions unmatched, of 258 | 0 | 0 | 0 | 0 |
+
+The latch therefore reads the preamplifier within 4 ps of the clock crossing at every corner. The memory is the hysteresis of a slow ramp, where the tracking loads have cleared the last decision. In data the last decision is worth more, about 10 mV at 10 Gb/s and 28 to 36 mV at 12.5 Gb/s, and the known answer below shows the cost of that.
+
+## Pulse cursors
+
+The model_fit bench prints the cursors of the through pulse from the same step run, at the far end's bridge difference before the coupling capacitors and at the even slicer's latch input (its preamplifier's outputs). Each rate takes its one-bit pulse from the same step, the step less itself one bit of that rate later, with the slicer clocks of the step run at 5 GHz. The cursor is the pulse at its peak. The pre- and post-cursor are the pulse 1 UI before and after the peak, and the tail is the sum of the pulse from 2 to 30 UI after it, each as a percentage of the cursor. These figures have no rows. The runs are those of the table above.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bridge cursor at 10 Gb/s (mV) | 114.1 | 111.3 | 116.0 | 113.1 |
+| bridge pre-cursor at 10 Gb/s (%) | 1.8 | 2.6 | 1.6 | 1.4 |
+| bridge post-cursor at 10 Gb/s (%) | 4.0 | 6.3 | 3.3 | 3.5 |
+| bridge 2 to 30 UI tail at 10 Gb/s (%) | -46.5 | -46.9 | -48.1 | -45.6 |
+| latch cursor at 10 Gb/s (mV) | 367.1 | 253.5 | 369.3 | 385.9 |
+| latch pre-cursor at 10 Gb/s (%) | 11.4 | 16.5 | 13.9 | 9.5 |
+| latch post-cursor at 10 Gb/s (%) | 20.3 | 34.5 | 28.5 | 13.3 |
+| bridge cursor at 12.5 Gb/s (mV) | 104.2 | 100.2 | 105.8 | 104.2 |
+| bridge pre-cursor at 12.5 Gb/s (%) | 4.9 | 5.8 | 4.7 | 4.2 |
+| bridge post-cursor at 12.5 Gb/s (%) | 12.3 | 16.9 | 12.1 | 10.7 |
+| bridge 2 to 30 UI tail at 12.5 Gb/s (%) | -51.7 | -53.3 | -53.9 | -49.6 |
+| latch cursor at 12.5 Gb/s (mV) | 312.3 | 212.4 | 312.4 | 330.7 |
+| latch pre-cursor at 12.5 Gb/s (%) | 22.2 | 30.5 | 24.7 | 18.5 |
+| latch post-cursor at 12.5 Gb/s (%) | 40.6 | 50.6 | 43.6 | 35.7 |
+
+The bridge's tail of about -47% at 10 Gb/s is the -5 mV a bit over ten bits that the long records show. At the latch the preamplifier's pole adds to the receive amplifier's, so the post-cursor is 20% at tt and 35% at ss_hot, and 41% to 51% at 12.5 Gb/s.
+
 ## Agreement with the transistors
 
-The model bench runs the transistor lane on the same 130-bit pattern at the corners given to `--compare-at` (tt in signoff/sawdex.toml), with the slicers clocked at the model's eye centres. Run `make model` for the figures at tt. The first fit, before the change below, read 144.5 mV of model eye against 155.4 mV on transistors (7.0%) in the `signoff sim` run of the model bench at tt, txcore extracted.
+The model bench runs the transistor lane on the same 130-bit pattern at the corners given to `--compare-at` (tt in signoff/sawdex.toml), with the slicers clocked at the model's eye centres. Run `make model` for the figures at tt. The `signoff sim` run of the model bench at tt on commit 1e0e46f, txcore extracted, read 144.3 mV of model eye against 155.4 mV on transistors (7.2%). The CI run of commit 9f70aaa, whose figures the datasheet gives, read 144.5 mV. The first fit, before the change below, read 25 mV.
+
+## Known answer against mismatch samples 5 and 6
+
+The lane makes one error in mismatch samples 5 and 6 at tt. You run the comparison with `make model-known-answer`, outside CI. It runs the lane bench's two passes in the lane's own runs of the nominal circuit and of samples 5 and 6, with the slicers' preamplifier outputs saved as well (benches/known_answer.toml and benches/model_known_answer.py, which builds its decks with the lane bench's own code). The mismatch draws follow the netlist's order, so a block bench at the same seed would draw other offsets. The offsets of each run are then measured against the nominal run over each end's 130 received bits, after the first 8:
+
+- The receive amplifier's part is the shift of the slicer input's mean.
+- Each slicer's own part is fitted from its inner nodes. Its preamplifier outputs are fitted to its input as a gain through one pole and a delay plus a constant, which gives the preamplifier's offset. The latch outputs late in each tracking phase, where the preamplifier's output is within 60 mV of zero, are fitted to the preamplifier's outputs in the same way, with the last decision and its decay as further terms. That gives the tracking pair's offset, which is divided by the preamplifier's gain. The latch pair carries no current while the latch tracks, so its own offset is not in the figure.
+
+The model, fitted at tt, then runs the lane pattern with each slicer's threshold shifted by its slicer offset less its end's amplifier offset, given by `+threshold_END_PHASE_mv`. Its clocks are placed from its own eye pass, as in the model bench, and again at the lane's clock crossings of the same run. The figures below come from `signoff sim benches/known_answer.toml lane_probe --corner tt --samples 6 -j 2 --out build/signoff/known_answer` and its nominal twin with `--samples 0` (out folder build/signoff/known_answer_nominal), txcore extracted, and from `python3 benches/model_known_answer.py compare` on commit 40784a6 with the model_fit run at tt of the table above.
+
+| Run | Slicer | Amplifier output offset (mV) | Slicer offset (mV) | Model threshold (mV) |
+|---|---|---|---|---|
+| sample 5 | near even | -2.31 | -6.30 | -3.99 |
+| sample 5 | near odd | -2.31 | +3.48 | +5.80 |
+| sample 5 | far even | -11.17 | +3.43 | +14.60 |
+| sample 5 | far odd | -11.17 | +6.40 | +17.57 |
+| sample 6 | near even | -10.96 | +1.45 | +12.41 |
+| sample 6 | near odd | -10.96 | +5.65 | +16.61 |
+| sample 6 | far even | +5.03 | +2.46 | -2.57 |
+| sample 6 | far odd | +5.03 | -3.72 | -8.76 |
+
+| Run | Lane's wrong bits | Model, given the offsets | Model, given none |
+|---|---|---|---|
+| nominal | none | none | none |
+| sample 5 | far end, bit 120 | none | none |
+| sample 6 | near end, bit 55 | none | none |
+
+Given no offsets the model makes no error, as it must. Given the offsets it misses both samples' errors, with its own clocks and with the lane's. Bit 120 of the far end and bit 55 of the near end are the same lone one of the pattern, after 11100 and before 00. The model decides it wrongly only when the far even slicer's threshold is raised a further 14.1 mV in sample 5, and the near odd slicer's a further 9.0 mV in sample 6, found by bisection to 0.4 mV. The nominal run's fit puts every slicer's own offset within 1.3 mV of zero, and the fits leave 13 to 15 mV rms at the preamplifier and 7 to 9 mV rms at the latch, so the offsets are read to about a millivolt.
+
+The model misses for two reasons. The slicer's memory is fitted as 0.39 mV from a slow ramp, while the last decision in data is worth about 10 mV, and for this bit both earlier decisions of the slicer's own latch and of the other are zeros. The latch also follows the preamplifier for longer when it holds a small level. In sample 5 a review run on commit 89c1bd0, with nodes probed inside the slicers, found 16.3 mV held at the crossing against 54.6 mV in the nominal run, the latch following the falling preamplifier output through the clock edge. The model's aperture is fitted once with steps of 40 mV, so it reads every bit at the same instant. A memory and an aperture fitted on small levels after decisions of either sign are the next step, and were not tried here.
 
 ## A one-bit pulse out of the balanced start was too wide
 
@@ -33,4 +113,6 @@ The model testbench first wrote each sample's time with five significant digits.
 
 ## What the long records show
 
-Over 40950 bits of 8b/10b-coded PRBS15 in each direction the model's eye is 99.9 mV at tt and 68.4 mV at ss_hot (`doc/model_long.md`), against 144.5 mV and 119.0 mV on the 130-bit pattern. The through pulse has a tail of about -5 mV a bit at the bridge for ten bits, which points to the coils' magnetizing inductance, and the echo carries the far end's reflection 13 bits after each bit. The 130-bit pattern does not reach the worst runs of disparity and reflection that a long record holds. No transistor run of a long record was made.
+`make model-long` fits the model at every corner, runs the slicer and rxamp benches with 30 mismatch samples at tt, and then runs 40950 bits of 8b/10b-coded PRBS15 in each direction through the model at each corner, with the threshold of all four slicers swept up and down. It writes the Long model records, whose table is the record of the run on commit 1e0e46f. At tt the model's eye at the slicer input is 100.0 mV, against 144.3 mV on the 130-bit pattern, and the threshold can move 8.6 mV up and 5.9 mV down without an error. Three sigma of the receive amplifier's and the slicer's offsets combined is 19.6 mV, so the voltage margin at tt covers less than one sigma. At ss_hot and ss_cold the model makes 26 and 12 errors with no shift at all, while their eyes at the slicer input are 69.0 and 81.9 mV open. The earlier slicer, which decided on its input itself, made no error at any corner on the same record, so the errors come from the preamplifier's pole and the latch's reading point.
+
+The through pulse has a tail of about -5 mV a bit at the bridge for ten bits, which points to the coils' magnetizing inductance, and the echo carries the far end's reflection 13 bits after each bit. The 130-bit pattern does not reach the worst runs of disparity and reflection that a long record holds. No transistor run of a long record was made, and the model misses about 9 to 14 mV of the latch's behaviour on the worst bit of the lane pattern (known answer above), so the long-record margins are likely to be optimistic.
