@@ -277,8 +277,9 @@ def compare(samples, fitted_folder):
                   f"threshold a further {shift:+.1f} mV away")
     missed = [name for name, result in results.items()
               if result["model, own clocks"] != result["lane"] or any(result["model, no offsets"].values())]
-    print("\nknown answer: " + ("the model makes the lane's wrong bits in every run, and none without offsets"
-                                if not missed else f"the model misses in {', '.join(missed)}"))
+    if missed:
+        raise SystemExit(f"\nknown answer: the model misses in {', '.join(missed)}")
+    print("\nknown answer: the model makes the lane's wrong bits in every run, and none without offsets")
 
 
 def main():
