@@ -97,7 +97,7 @@ The model, fitted at tt, then runs the lane pattern with each slicer's threshold
 
 Given no offsets the model makes no error, as it must. Given the offsets it misses both samples' errors, with its own clocks and with the lane's. Bit 120 of the far end and bit 55 of the near end are the same lone one of the pattern, after 11100 and before 00. The model decides it wrongly only when the far even slicer's threshold is raised a further 14.1 mV in sample 5, and the near odd slicer's a further 9.0 mV in sample 6, found by bisection to 0.4 mV. The nominal run's fit puts every slicer's own offset within 1.3 mV of zero, and the fits leave 13 to 15 mV rms at the preamplifier and 7 to 9 mV rms at the latch, so the offsets are read to about a millivolt.
 
-The model misses for two reasons. The slicer's memory is fitted as 0.39 mV from a slow ramp, while the last decision in data is worth about 10 mV, and for this bit both earlier decisions of the slicer's own latch and of the other are zeros. The latch also follows the preamplifier for longer when it holds a small level. In sample 5 a review run on commit 89c1bd0, with nodes probed inside the slicers, found 16.3 mV held at the crossing against 54.6 mV in the nominal run, the latch following the falling preamplifier output through the clock edge. The model's aperture is fitted once with steps of 40 mV, so it reads every bit at the same instant. As a trial, the same comparison was run with slicer_memory set by hand to 10 mV in a copy of the tt fit. The model then made sample 6's error exactly, with its own clocks, and still none without offsets. In sample 5 it made far-end bits 13 and 57 wrong in place of bit 120, which needed a further 4.3 mV. A constant memory therefore accounts for most of the miss but does not place the errors, which points to the aperture's dependence on the held level as the rest. A memory and an aperture fitted on small levels after decisions of either sign are the next step, and were not tried here. `make model-known-answer` fails while the model misses.
+The model misses for two reasons. The slicer's memory is fitted as 0.39 mV from a slow ramp, while the last decision in data is worth about 10 mV, and for this bit both earlier decisions of the slicer's own latch and of the other are zeros. The latch also follows the preamplifier for longer when it holds a small level. In sample 5 a review run on commit 89c1bd0, with nodes probed inside the slicers, found 16.3 mV held at the crossing against 54.6 mV in the nominal run, the latch following the falling preamplifier output through the clock edge. The model's aperture is fitted once with steps of 40 mV, so it reads every bit at the same instant. As a trial, the same comparison was run with slicer_memory set by hand to 10 mV in a copy of the tt fit (`python3 benches/model_known_answer.py compare --fitted FOLDER`, FOLDER holding the copy). The model then made sample 6's error exactly, with its own clocks, and still none without offsets. In sample 5 it made far-end bits 13 and 57 wrong in place of bit 120, which needed a further 4.3 mV. A constant memory therefore accounts for most of the miss but does not place the errors, which points to the aperture's dependence on the held level as the rest. A memory and an aperture fitted on small levels after decisions of either sign are the next step, and were not tried here. `make model-known-answer` fails while the model misses.
 
 ## A one-bit pulse out of the balanced start was too wide
 
