@@ -303,3 +303,83 @@ were built and first run. No reviewer outside that work has read them yet.
      - The flow script works on a copy of the RTL made at its start, and
        fails if a file in flow/ changes during the run.
      - flow bench
+
+Review of the margin and the CI cost
+------------------------------------
+
+Every row was met in CI when a review run of commit 89c1bd0, with txcore
+extracted, probed the slicers' inner nodes in a copy of the lane bench and
+tried held-out cases that CI does not run. It found that the lane's margin
+is thin where no row looks, and that CI costs too much CPU for a two-core
+machine. The figures in the first column are that run's, at tt unless they
+say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - In mismatch sample 5 the far end's even slicer decides bit 120, a one
+       after 0111001 and before 00, as a zero. The bit peaks at +61.7 mV at
+       the slicer input, but at the clock crossing the latch holds only
+       +16.3 mV (+54.6 mV in the nominal run) and slides through zero as it
+       keeps following the falling preamplifier output.
+     - serious
+     - KNOWN_ANSWER_FIX
+     - KNOWN_ANSWER_RUN
+   * - The slicer's preamplifier acts as a gain of 2.89 with one 38 ps pole
+       in series with the receive amplifier's 4.4 GHz, and the latch at the
+       crossing follows the slicer input of 58 to 60 ps earlier. Sample 5
+       adds a receive offset of -11.2 mV (2.3 sigma), the slicer's memory
+       of its last decision about 10 mV, and the near end's reflection of
+       the far end's own bits -27.8 mV. No row looked at any of these.
+     - serious
+     - MARGIN_FIX
+     - MARGIN_RUN
+   * - At 12.5 Gb/s all 18 errors are lone bits whose slicer input was right
+       by 29 to 73 mV. The preamplifier's post-cursor is 47.5% of its
+       cursor, and the previous decision shifts the latch by 28 to 36 mV.
+     - serious
+     - RATE_FIX
+     - RATE_RUN
+   * - The far-end pulse at the bridge difference, before the coupling
+       capacitors, carries a tail of about -5 mV a bit for ten bits. The
+       model's PRBS15 eye is 99.9 mV at tt and 68.4 mV at ss_hot against
+       144.5 and 119.0 mV on the 130-bit pattern.
+     - moderate
+     - TAIL_FIX
+     - TAIL_RUN
+   * - The model's slicer decided ``in > offset`` with an offset fitted on a
+       schematic without mismatch (0.000 mV) and had no aperture or memory,
+       so the model gave 0 errors in 40950 bits at every corner while a
+       transistor sample failed. The generated ``doc/model_long.md`` had
+       been edited by hand.
+     - serious
+     - SLICER_FIX
+     - SLICER_RUN
+   * - The port bench's AC analysis held txp = txn, so both output devices
+       shared the tail, a state that data never holds. Echo, return loss and
+       the far-end reflection were read in it alone.
+     - moderate
+     - The port bench holds the driver in one data state and then the other
+       (the data inputs are set by ``alterparam``), reads return loss and
+       the silent end's reflection from the line side and echo from an AC
+       current driven across the driver's outputs, and reports the worse
+       state of each. Echo is 32.28 dB at tt and 27.27 dB at ss_hot, the
+       worst corner. The reflection is -10.30 to -10.80 dB over the four
+       corners, worse than the -12.99 to -13.17 dB read in the mean state,
+       so far_reflection stays open in ``signoff/pending``.
+     - port bench at four corners and 30 mismatch samples at tt
+       (echo_rejection, return_loss, far_reflection,
+       echo_rejection_mismatch)
+   * - A clean-clone ``.ci/run`` spent 11,770 s of user CPU on a loaded
+       8-core machine, close to CI's two hours on two cores. About four
+       fifths of the simulation was the lane runs, each two full transients
+       of the extracted core.
+     - serious
+     - CI_FIX
+     - ``.ci/run``, which prints its wall time and the CPU seconds of its
+       children, and the run-time sections of the CI and lane notes
