@@ -31,7 +31,12 @@ APERTURE_SETTLE = 3
 APERTURE_EARLIEST = -120e-12
 APERTURE_LATEST = 8e-12
 APERTURE_SPACING = 2e-12
-APERTURE_CANDIDATES = np.arange(-60e-12, 60e-12, 0.25e-12)
+APERTURE_CANDIDATES = np.arange(-30e-12, 30e-12, 0.5e-12)
+REGENERATION_CANDIDATES = np.arange(5e-12, 51e-12, 1e-12)
+TOGGLE_FULL = 120e-3
+TOGGLE_LEVELS = np.arange(0.0, 91e-3, 3e-3)
+TOGGLE_SETTLE = 4
+TOGGLE_EDGE = 30e-12
 MODEL_PACKAGE = ROOT / "model" / "sawdex_model_pkg.sv"
 MODEL_SOURCES = [MODEL_PACKAGE, *sorted(set((ROOT / "model").glob("*.sv")) - {MODEL_PACKAGE})]
 MODEL_BENCH = ROOT / "benches" / "model" / "tb_lane_model.sv"
@@ -42,8 +47,8 @@ PULSE_SAVED = [f"v({node})" for end in lane.ENDS for node in (
     f"pin{end}p", f"pin{end}n", f"x{end}.bp", f"x{end}.bn")] + ["v(xfar.xeven.ap)", "v(xfar.xeven.an)"]
 
 
-def deck_head(title):
-    """Title, models and cells, then supplies, bias and the half-rate clocks, clkp falling at 100 ps."""
+def deck_head(title, period=PERIOD):
+    """Title, models and cells, then supplies, bias and the half-rate clocks, clkp falling one bit in."""
     return f"""* {title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -52,8 +57,8 @@ def deck_head(title):
 vdd vdd 0 {{vdd}}
 ibias vdd ib 100u
 xbias vdd 0 ib vbn vbrx vcm bias
-vclkp ck 0 pulse({{vdd}} 0 87.5p 25p 25p 75p 200p)
-vclkn ckb 0 pulse(0 {{vdd}} 87.5p 25p 25p 75p 200p)
+vclkp ck 0 pulse({{vdd}} 0 {period - 12.5e-12:.4e} 25p 25p {period - 25e-12:.4e} {2 * period:.4e})
+vclkn ckb 0 pulse(0 {{vdd}} {period - 12.5e-12:.4e} 25p 25p {period - 25e-12:.4e} {2 * period:.4e})
 rclkp ck clkp 50
 rclkn ckb clkn 50
 """
@@ -291,8 +296,8 @@ def aperture_steps():
     return tests + early, tests[-1] + 2 * cycle
 
 
-def slicer_aperture(folder, fitted):
-    """Instant after the clock crossing where the latch stops following, fitted to its decisions on swept steps."""
+def slicer_steps(folder):
+    """Decisions of both slicers on steps swept across the even slicer's crossing, with the input they saw."""
     steps, stop = aperture_steps()
     level = -APERTURE_LEVEL
     points = [(0.0, level)]
@@ -300,7 +305,7 @@ def slicer_aperture(folder, fitted):
         points += [(at, level), (at + STEP, -level)]
         level = -level
     source = " ".join(f"{at:.5e} {volts / 2:.5f}" for at, volts in points)
-    text = deck_head("slicer aperture run") + f"""
+    text = deck_head("slicer step run") + f"""
 * receive amplifier with its gates at vcm, whose outputs drive the slicers through the steps
 xamp vdd 0 vbrx vcm vcm vcm vcm ampp ampn rx_amp
 vstepp inp ampp pwl({source})
@@ -313,12 +318,12 @@ set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
 tran 1p {stop:.4e} 0 2p
-wrdata slicer_aperture.dat v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
+wrdata slicer_steps.dat v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
 .endc
 .end
 """
-    lane.ngspice("slicer_aperture", text, folder)
-    record = wrdata.read(folder / "slicer_aperture.dat",
+    lane.ngspice("slicer_steps", text, folder)
+    record = wrdata.read(folder / "slicer_steps.dat",
                          ["time", "v(inp)", "v(inn)", "v(rxep)", "v(rxen)", "v(rxop)", "v(rxon)"])
     grid = np.arange(0.0, record["time"][-1], STEP)
     into = np.interp(grid, record["time"], record["v(inp)"] - record["v(inn)"])
@@ -328,17 +333,74 @@ wrdata slicer_aperture.dat v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
     for phase, positive, negative in ((0.0, "v(rxep)", "v(rxen)"), (PERIOD, "v(rxop)", "v(rxon)")):
         times = 100e-12 + phase + 2 * PERIOD * np.arange(int((stop - 100e-12 - phase - PERIOD) / (2 * PERIOD)))
         held = np.interp(times + 0.8 * PERIOD, record["time"], record[positive] - record[negative]) > 0
-        runs.append((times[APERTURE_SETTLE:], held[APERTURE_SETTLE:], bool(held[APERTURE_SETTLE - 1])))
+        runs.append((grid, into, times[APERTURE_SETTLE:], held[APERTURE_SETTLE:], bool(held[APERTURE_SETTLE - 1])))
+    return runs
 
-    # fit the even slicer, whose test crossings the steps sweep, and check the odd one on the same input
-    times, held, last = runs[0]
-    aperture, wrong = latch.fit_aperture(fitted, grid, into, times, held, APERTURE_CANDIDATES, last)
-    found = replace(fitted, aperture=aperture)
-    times, held, last = runs[1]
-    wrong += int(np.count_nonzero(latch.decide(found, grid, into, times, last) != held))
-    print(f"slicer aperture: {aperture * 1e12:+.2f} ps, {wrong} of "
-          f"{sum(len(run[0]) for run in runs)} decisions of both slicers unmatched", flush=True)
-    return aperture, wrong
+
+def toggle_bits():
+    """Input levels of the toggle run, a bit each.
+
+    Each block gives the even slicer a full decision and then a small toggle of the other
+    sign, as a lone bit in data, and the next bit either returns to the full level or holds
+    the toggle. The blocks alternate in sign and the toggle grows from block to block.
+    """
+    levels = [TOGGLE_FULL, -TOGGLE_FULL] * (TOGGLE_SETTLE // 2)
+    sign = 1
+    for toggle in TOGGLE_LEVELS:
+        for returns in (True, True, False, False):
+            levels += [sign * TOGGLE_FULL, sign * TOGGLE_FULL, -sign * toggle,
+                       sign * TOGGLE_FULL if returns else -sign * toggle]
+            sign = -sign
+    return np.array(levels)
+
+
+def slicer_toggle(folder, period):
+    """Decisions of both slicers on the toggle run at one bit period, with the input they saw.
+
+    Each bit is centred as the lane centres its bits, lane.APERTURE before its slicer's
+    clock crossing, and the input moves between bits in TOGGLE_EDGE.
+    """
+    levels = toggle_bits()
+    name = f"slicer_toggle_{int(round(1e-9 / period * 10))}"
+    first = period
+    stop = first + period * (levels.size + 1)
+    edges = first - lane.APERTURE + period / 2 + period * np.arange(levels.size - 1)
+    points = [(0.0, levels[0])]
+    for index, at in enumerate(edges):
+        points += [(at - TOGGLE_EDGE / 2, levels[index]), (at + TOGGLE_EDGE / 2, levels[index + 1])]
+    source = " ".join(f"{at:.5e} {volts / 2:.5f}" for at, volts in points)
+    text = deck_head(f"slicer toggle run at {period * 1e12:.0f} ps a bit", period) + f"""
+* receive amplifier with its gates at vcm, whose outputs drive the slicers through the bits
+xamp vdd 0 vbrx vcm vcm vcm vcm ampp ampn rx_amp
+vbitp inp ampp pwl({source})
+vbitn ampn inn pwl({source})
+
+* slicers as in the lane end
+{slicers("inp", "inn")}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
+tran 1p {stop:.4e} 0 2p
+wrdata {name}.dat v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
+.endc
+.end
+"""
+    lane.ngspice(name, text, folder)
+    record = wrdata.read(folder / f"{name}.dat",
+                         ["time", "v(inp)", "v(inn)", "v(rxep)", "v(rxen)", "v(rxop)", "v(rxon)"])
+    grid = np.arange(0.0, record["time"][-1], STEP)
+    into = np.interp(grid, record["time"], record["v(inp)"] - record["v(inn)"])
+
+    # read each slicer's decisions late in its hold, after the settling bits
+    runs = []
+    for parity, positive, negative in ((0, "v(rxep)", "v(rxen)"), (1, "v(rxop)", "v(rxon)")):
+        chosen = np.arange(parity, levels.size, 2)
+        times = first + period * chosen
+        held = np.interp(times + 0.8 * period, record["time"], record[positive] - record[negative]) > 0
+        keep = chosen >= TOGGLE_SETTLE
+        runs.append((grid, into, times[keep], held[keep], bool(held[~keep][-1])))
+    return runs
 
 
 def write_parameters(path, corner, scalars, vectors):
@@ -443,7 +505,16 @@ def main():
     rising, falling = slicer_ramp(folder)
     fitted = latch.Latch(pole=pole, delay=latch_delay, aperture=0.0, offset=(rising + falling) / 2,
                          memory=(rising - falling) / 2)
-    aperture, unmatched = slicer_aperture(folder, fitted)
+    runs = {"steps": slicer_steps(folder)}
+    runs.update({f"toggle_{rate}": slicer_toggle(folder, period) for rate, period in RATES})
+    aperture, regeneration, unmatched = latch.fit_aperture(
+        fitted, [run for found in runs.values() for run in found], APERTURE_CANDIDATES, REGENERATION_CANDIDATES)
+    fitted = replace(fitted, aperture=aperture, regeneration=regeneration)
+    print(f"slicer aperture {aperture * 1e12:+.2f} ps and regeneration {regeneration * 1e12:.1f} ps, "
+          f"{unmatched} of {sum(run[2].size for found in runs.values() for run in found)} decisions unmatched",
+          flush=True)
+    mismatches = {name: sum(int(np.count_nonzero(latch.decide(fitted, *run[:3], last=run[4]) != run[3]))
+                            for run in found) for name, found in runs.items()}
 
     # move the through response to the bit's arrival at the far end, where the line delivers it
     delay_steps = int(round(lane.line_delay() / STEP))
@@ -453,7 +524,7 @@ def main():
                "coupling_gain": coupling_gain, "coupling_corner": coupling_corner,
                "amplifier_gain": amplifier_gain, "amplifier_bandwidth": bandwidth,
                "slicer_pole": fitted.pole, "slicer_delay": fitted.delay, "slicer_aperture": aperture,
-               "slicer_offset": fitted.offset, "slicer_memory": fitted.memory}
+               "slicer_regeneration": regeneration, "slicer_offset": fitted.offset, "slicer_memory": fitted.memory}
     parameters = folder / "model_parameters.txt"
     write_parameters(parameters, corner, scalars, {"launch": launch, "through": through, "echo": responses["echo"]})
     print(f"parameters written to {parameters}", flush=True)
@@ -472,7 +543,10 @@ def main():
     print(f"slicer_pole_ps = {fitted.pole * 1e12:.2f}")
     print(f"slicer_delay_ps = {fitted.delay * 1e12:.2f}")
     print(f"slicer_aperture_ps = {aperture * 1e12:.2f}")
+    print(f"slicer_regeneration_ps = {regeneration * 1e12:.2f}")
     print(f"slicer_unmatched = {unmatched}")
+    for name, count in mismatches.items():
+        print(f"slicer_unmatched_{name} = {count}")
     print(f"slicer_offset_mv = {fitted.offset * 1e3:.3f}")
     print(f"slicer_memory_mv = {fitted.memory * 1e3:.3f}")
     for name, value in cursors.items():

@@ -3,7 +3,8 @@
 module slicer_model #(
   parameter END = "near",
   parameter PHASE = "even",
-  parameter int HISTORY = 64
+  parameter int HISTORY = 64,
+  parameter real FOLLOW = 40e-12
 ) (
   input  logic tick,
   input  logic clock,
@@ -12,7 +13,7 @@ module slicer_model #(
 );
   import sawdex_model_pkg::*;
 
-  real step, share, lag, memory, threshold;
+  real step, share, lag, span, memory, growth, threshold;
   real preamp;
   real history[HISTORY];
   int newest;
@@ -20,16 +21,21 @@ module slicer_model #(
 
   initial begin
     real pole, delay, aperture, offset, shift;
+    real regeneration;
     read_scalar("step", step);
     read_scalar("slicer_pole", pole);
     read_scalar("slicer_delay", delay);
     read_scalar("slicer_aperture", aperture);
     read_scalar("slicer_offset", offset);
     read_scalar("slicer_memory", memory);
+    read_scalar("slicer_regeneration", regeneration);
     share = step / (pole + step);
+    growth = regeneration > 0 ? step / regeneration : 0;
     step = step * 1e12;
     lag = (delay - aperture) * 1e12;
-    if (lag > (HISTORY - 2) * step) $fatal(1, "model: the slicer looks back %.1f ps, past its history", lag);
+    span = growth > 0 ? $rtoi(FOLLOW * 1e12 / step + 0.5) * step : 0;
+    if ((lag > span ? lag : span) > (HISTORY - 2) * step)
+      $fatal(1, "model: the slicer looks back %.1f ps, past its history", lag > span ? lag : span);
 
     // add the threshold shifts in mV, for every slicer and for this one
     threshold = offset;
@@ -51,18 +57,34 @@ module slicer_model #(
     newest_at = $realtime - step;
   end
 
-  // regenerate from the preamplifier output as the latch held it, pulled toward the last decision
-  // A latch that follows past its own delay decides that much after the clock crossing.
-  always @(negedge clock) begin
-    real back, level;
+  // preamplifier output at an earlier time, interpolated in the history
+  function automatic real held_at(realtime at);
+    real back;
     int older;
-    if (lag < 0) #(-lag);
-    back = (newest_at - $realtime + (lag > 0 ? lag : 0)) / step;
+    back = (newest_at - at) / step;
     if (back < 0) back = 0;
     older = $rtoi(back);
-    level = history[(newest - older + HISTORY) % HISTORY];
-    level += (back - older) * (history[(newest - older - 1 + HISTORY) % HISTORY] - level);
-    level += decision ? memory : -memory;
-    decision <= level > threshold;
+    return history[(newest - older + HISTORY) % HISTORY]
+           + (back - older) * (history[(newest - older - 1 + HISTORY) % HISTORY]
+                               - history[(newest - older + HISTORY) % HISTORY]);
+  endfunction
+
+  // read the preamplifier as the latch held it, pulled toward the last decision
+  // The held level then regenerates while the latch still follows the preamplifier, so a
+  // small level is moved by what follows the read. The decision waits for the end of it.
+  always @(negedge clock) begin
+    realtime read_at;
+    real level, previous, present;
+    int count;
+    read_at = $realtime - lag;
+    if (read_at + span > $realtime) #(read_at + span - $realtime);
+    previous = held_at(read_at);
+    level = previous + (decision ? memory : -memory) - threshold;
+    for (count = 1; count * step <= span + step / 2; count++) begin
+      present = held_at(read_at + count * step);
+      level += level * growth + present - previous;
+      previous = present;
+    end
+    decision <= level > 0;
   end
 endmodule

@@ -83,8 +83,10 @@ def test_aperture_fit_finds_the_sampling_instant(aperture):
                for crossing, early in zip(crossings, ahead)]
     assert 0 < sum(decided) < len(decided)
     model = latch.Latch(pole=POLE, delay=delay, aperture=0.0, offset=0.0, memory=0.0)
-    found, wrong = latch.fit_aperture(model, TIME, wave, crossings, decided, np.arange(-40e-12, 40e-12, 0.5e-12))
+    found, regeneration, wrong = latch.fit_aperture(model, [(TIME, wave, crossings, decided, False)],
+                                                    np.arange(-40e-12, 40e-12, 0.5e-12))
     assert wrong == 0
+    assert regeneration == 0
     assert found == pytest.approx(aperture, abs=3.5e-12)
 
 
@@ -93,7 +95,19 @@ def test_aperture_fit_refuses_an_unbounded_answer():
     wave = np.full(TIME.size, 0.04)
     model = latch.Latch(pole=POLE, delay=0.0, aperture=0.0, offset=0.0, memory=0.0)
     with pytest.raises(ValueError, match="edge"):
-        latch.fit_aperture(model, TIME, wave, crossings, [True, True], np.arange(-20e-12, 20e-12, 1e-12))
+        latch.fit_aperture(model, [(TIME, wave, crossings, [True, True], False)], np.arange(-20e-12, 20e-12, 1e-12))
+
+
+def test_regeneration_lets_a_small_level_follow_a_falling_input():
+    # a level held at the read, then the input falls 60 mV right after it
+    crossing = 1e-9
+    wave = np.where(TIME < crossing + 5e-12, 1.0, 0.0)
+    followed = latch.Latch(pole=0.0, delay=0.0, aperture=0.0, offset=0.0, memory=0.0, regeneration=20e-12)
+    for level, expected in ((0.004, False), (0.1, True)):
+        volts = level - 0.06 * (1 - wave)
+        assert list(latch.decide(followed, TIME, volts, [crossing])) == [expected]
+    fixed = latch.Latch(pole=0.0, delay=0.0, aperture=0.0, offset=0.0, memory=0.0)
+    assert list(latch.decide(fixed, TIME, 0.004 - 0.06 * (1 - wave), [crossing])) == [True]
 
 
 @pytest.mark.parametrize("offset", [0.005, -0.003])

@@ -13,6 +13,11 @@ class Latch:
     aperture: float      # s, after the clock crossing, where the latch stops following
     offset: float        # V, input-referred threshold
     memory: float        # V, input-referred pull toward the last decision
+    regeneration: float = 0.0  # s, time constant of the held level while the latch still follows, 0 for none
+
+
+# The latch is followed for this long after it is read, by the model as by the fits.
+FOLLOW = 40e-12
 
 
 @dataclass(frozen=True)
@@ -70,16 +75,36 @@ def _decide(latch, time, filtered, crossings, last, threshold):
     reads = crossings + latch.aperture - latch.delay
     if crossings.ndim != 1 or crossings.size == 0 or not np.all(np.isfinite(crossings)):
         raise ValueError("the crossings are empty or not finite")
-    if reads.min() < time[0] or reads.max() > time[-1]:
+    if reads.min() < time[0] or reads.max() + FOLLOW > time[-1]:
         raise ValueError("a crossing reads the latch outside the waveform")
+    level = followed(latch, time, filtered, reads)
 
     # pull toward the last decision, then compare with the threshold
     decisions = np.empty(crossings.size, dtype=bool)
-    for index, level in enumerate(np.interp(reads, time, filtered)):
+    for index, value in enumerate(level):
         pull = latch.memory if last else -latch.memory
-        last = bool(level + pull > latch.offset + threshold)
+        last = bool(value + pull > latch.offset + threshold)
         decisions[index] = last
     return decisions
+
+
+def followed(latch, time, filtered, reads):
+    """Preamplifier output as the latch holds it, its level at each read plus later changes as regeneration weighs them.
+
+    The held level grows by step / regeneration each step while the preamplifier's changes
+    still add to it, so the result is divided by the growth to stay input-referred.
+    """
+    level = np.interp(reads, time, filtered)
+    if latch.regeneration <= 0:
+        return level
+    step = float(np.mean(np.diff(time)))
+    growth = 1 + step / latch.regeneration
+    previous = level
+    for count in range(1, int(round(FOLLOW / step)) + 1):
+        present = np.interp(reads + count * step, time, filtered)
+        level = level * growth + present - previous
+        previous = present
+    return level / growth ** int(round(FOLLOW / step))
 
 
 def turning_points(level, decided):
@@ -104,32 +129,47 @@ def turning_points(level, decided):
     return turns[0], turns[1]
 
 
-def fit_aperture(latch, time, volts, crossings, decided, candidates, last=False):
-    """Aperture at the middle of the widest run of candidates that decide as the latch did.
+def fit_aperture(latch, runs, apertures, regenerations=(0.0,)):
+    """Aperture and regeneration that decide as the latch did on every run, fitted together.
 
-    Returns the aperture and the number of crossings that it still decides otherwise.
+    Each run is (time, volts, crossings, decided, last). For each regeneration the aperture is
+    the middle of the widest run of candidates with the fewest mismatches, and the regeneration
+    kept is the one with the fewest, then the widest run. Returns the aperture, the regeneration
+    and the number of crossings that they still decide otherwise.
     """
-    decided = np.asarray(decided, dtype=bool)
-    candidates = np.asarray(candidates, dtype=float)
-    if decided.shape != np.shape(crossings):
-        raise ValueError(f"{decided.size} decisions for {np.size(crossings)} crossings")
-    if candidates.ndim != 1 or candidates.size < 3 or np.any(np.diff(candidates) <= 0):
+    apertures = np.asarray(apertures, dtype=float)
+    if apertures.ndim != 1 or apertures.size < 3 or np.any(np.diff(apertures) <= 0):
         raise ValueError("the candidate apertures must rise")
-    time, volts, _ = _grid(time, volts)
-    filtered = preamplifier(time, volts, latch.pole)
-    wrong = np.array([np.count_nonzero(_decide(Latch(latch.pole, latch.delay, aperture, latch.offset, latch.memory),
-                                               time, filtered, crossings, last, 0.0) != decided)
-                      for aperture in candidates])
+    prepared = []
+    for time, volts, crossings, decided, last in runs:
+        decided = np.asarray(decided, dtype=bool)
+        if decided.shape != np.shape(crossings):
+            raise ValueError(f"{decided.size} decisions for {np.size(crossings)} crossings")
+        time, volts, _ = _grid(time, volts)
+        prepared.append((time, preamplifier(time, volts, latch.pole), crossings, decided, last))
 
-    # widest run of the fewest mismatches, which must lie inside the candidates
-    best = wrong == wrong.min()
-    edges = np.flatnonzero(np.diff(np.concatenate([[0], best.astype(int), [0]])))
-    starts, stops = edges[::2], edges[1::2]
-    widest = int(np.argmax(stops - starts))
-    first, end = starts[widest], stops[widest] - 1
-    if first == 0 or end == candidates.size - 1:
-        raise ValueError("the fitted aperture lies at the edge of the candidates")
-    return float((candidates[first] + candidates[end]) / 2), int(wrong.min())
+    best = None
+    for regeneration in regenerations:
+        wrong = np.zeros(apertures.size, dtype=int)
+        for index, aperture in enumerate(apertures):
+            trial = Latch(latch.pole, latch.delay, aperture, latch.offset, latch.memory, regeneration)
+            wrong[index] = sum(np.count_nonzero(_decide(trial, time, filtered, crossings, last, 0.0) != decided)
+                               for time, filtered, crossings, decided, last in prepared)
+
+        # widest run of the fewest mismatches, which must lie inside the candidates
+        fewest = wrong == wrong.min()
+        edges = np.flatnonzero(np.diff(np.concatenate([[0], fewest.astype(int), [0]])))
+        starts, stops = edges[::2], edges[1::2]
+        widest = int(np.argmax(stops - starts))
+        first, end = starts[widest], stops[widest] - 1
+        if first == 0 or end == apertures.size - 1:
+            continue
+        rank = (int(wrong.min()), -(end - first))
+        if best is None or rank < best[0]:
+            best = (rank, float((apertures[first] + apertures[end]) / 2), float(regeneration))
+    if best is None:
+        raise ValueError("the fitted aperture lies at the edge of the candidates for every regeneration")
+    return best[1], best[2], best[0][0]
 
 
 def fit_follower(time, volts, output, poles, delays=(0.0,), window=None, extra=None):
