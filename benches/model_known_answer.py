@@ -200,6 +200,52 @@ def missing_shift(simulator, parameters, bits, falls, extra, end, phase, index, 
     return sign * failing * 1e3
 
 
+def fitted_latch(parameters):
+    """The slicer of a model parameter file, as the Python latch."""
+    scalars = {}
+    for line in Path(parameters).read_text().splitlines():
+        fields = line.split()
+        if fields and not line.startswith("#") and fields[1] == "1":
+            scalars[fields[0]] = float(fields[2])
+    return latch.Latch(scalars["slicer_pole"], scalars["slicer_delay"], scalars["slicer_aperture"],
+                       scalars["slicer_offset"], scalars["slicer_memory"], scalars.get("slicer_regeneration", 0.0))
+
+
+def input_margins(fitted, time_axis, inputs, falls, own_offsets):
+    """Margin of every bit when the slicer model reads a slicer input, and the bits it decides wrongly.
+
+    Each decision is pulled toward the bit before it, as the lane decided it, and each
+    slicer's own offset moves its threshold.
+    """
+    bits = lane.pattern()
+    received = lane.received_bits(bits)
+    grid = np.arange(time_axis[0], time_axis[-1], model.STEP)
+    found = {}
+    for end in lane.ENDS:
+        filtered = latch.preamplifier(grid, np.interp(grid, time_axis, inputs[end]), fitted.pole)
+        for parity, phase in enumerate(PHASES):
+            chosen = np.arange(parity, len(bits), 2)
+            reads = falls[end] + PERIOD * chosen + fitted.aperture - fitted.delay
+            inside = (reads > grid[0]) & (reads + latch.FOLLOW < grid[-1])
+            chosen, reads = chosen[inside], reads[inside]
+            expected = np.asarray(received[end])[chosen].astype(bool)
+            before = np.concatenate([[False], expected[:-1]])
+            level = (latch.followed(fitted, grid, filtered, reads) + np.where(before, fitted.memory, -fitted.memory)
+                     - fitted.offset - own_offsets[(end, phase)] * 1e-3)
+            margin = np.where(expected, level, -level) * 1e3
+            found[(end, phase)] = {"wrong": [int(index) for index in chosen[margin < 0]],
+                                   "margins": dict(zip(map(int, chosen), map(float, margin)))}
+    return found
+
+
+def lane_input_margins(fitted, folder, own_offsets):
+    """Margins of the slicer model on a probe run's own slicer input, whose amplifier offset is inside it."""
+    falls = json.loads((folder / "falls.json").read_text())
+    record = wrdata.read(folder / "error_pass.dat", ["time", *lane.SAVED, *INNER])
+    inputs = {end: slicer_input(record, end) for end in lane.ENDS}
+    return input_margins(fitted, record["time"], inputs, falls, own_offsets)
+
+
 def compare(samples, fitted_folder):
     """Run the model given each sample's offsets and given none, beside the lane's wrong bits."""
     runs = {"nominal": NOMINAL / "spec" / "lane_probe" / "tt"}
@@ -263,6 +309,20 @@ def compare(samples, fitted_folder):
                 result["missing"][(end, index)] = missing_shift(
                     simulator, parameters, bits, own, extra, end, phase, index, sign, result["shifts"][(end, phase)][2])
 
+    # read the lane's own slicer input through the slicer model, with each slicer's own offset
+    fitted_slicer = fitted_latch(parameters)
+    for name, result in results.items():
+        own_offsets = {key: value[1] for key, value in result["shifts"].items()}
+        result["lane input"] = lane_input_margins(fitted_slicer, runs[name], own_offsets)
+
+    # compare the model's slicer input with the lane's through the same slicer, without offsets
+    record = wrdata.read(WORK / "nominal_lane.dat", ["time", "near_in", "far_in", "near_even", "near_odd",
+                                                      "far_even", "far_odd"])
+    lane_falls = {end: probes["nominal"]["falls_ps"][end] * 1e-12 for end in lane.ENDS}
+    zero = {(end, phase): 0.0 for end in lane.ENDS for phase in PHASES}
+    own_input = input_margins(fitted_slicer, record["time"], {end: record[f"{end}_in"] for end in lane.ENDS},
+                              lane_falls, zero)
+
     # print the offsets and the wrong bits side by side
     for name, result in results.items():
         print(f"\n{name}")
@@ -272,9 +332,20 @@ def compare(samples, fitted_folder):
         for source in ("lane", "model, own clocks", "model, lane's clocks", "model, no offsets"):
             text = "; ".join(f"{end} {result[source][end] or 'none'}" for end in lane.ENDS)
             print(f"  {source}: {text}")
+        for (end, phase), found in result["lane input"].items():
+            weakest = sorted(found["margins"].items(), key=lambda item: item[1])[:2]
+            text = ", ".join(f"bit {index} {margin:+.1f} mV" for index, margin in weakest)
+            print(f"  slicer model on the lane's input, {end} {phase}: wrong bits {found['wrong'] or 'none'}, "
+                  f"weakest {text}")
         for (end, index), shift in result["missing"].items():
             print(f"  {end} bit {index}: the model decides it wrongly only with its {PHASES[index % 2]} slicer's "
                   f"threshold a further {shift:+.1f} mV away")
+    print("\nmodel's slicer input against the lane's, nominal run, the lane's clocks, through the slicer model")
+    for (end, phase), found in results["nominal"]["lane input"].items():
+        weakest = sorted(found["margins"].items(), key=lambda item: item[1])[:2]
+        text = ", ".join(f"bit {index} lane {margin:+.1f} mV, model {own_input[(end, phase)]['margins'][index]:+.1f} mV"
+                         for index, margin in weakest)
+        print(f"  {end} {phase}: {text}")
     missed = [name for name, result in results.items()
               if result["model, own clocks"] != result["lane"] or any(result["model, no offsets"].values())]
     if missed:
