@@ -124,20 +124,20 @@ The real-number SystemVerilog model in `model/` is one lane end (`end_model`) an
 | hybrid | bridge = through pulses of the arrived bits + echo pulses of the own bits | through, echo |
 | AC coupling | gates = gain x bridge x s tau / (1 + s tau) | coupling_gain, coupling_corner |
 | receive amplifier | out = gain x gates / (1 + s / (2 pi bandwidth)) | amplifier_gain, amplifier_bandwidth |
-| slicer | out through one pole of unity gain, read delay - aperture before the falling clock, plus memory toward the last decision, decided against offset + threshold | slicer_pole, slicer_delay, slicer_aperture, slicer_offset, slicer_memory |
+| slicer | out through one pole of unity gain, read delay - aperture before the falling clock, plus memory toward the last decision, less offset + threshold, then regenerated with the time constant regeneration for 40 ps while the preamplifier's later changes still add to it, and the decision is its sign | slicer_pole, slicer_delay, slicer_aperture, slicer_regeneration, slicer_offset, slicer_memory |
 
 The launch, through and echo pulses are measured on the transistor lane itself, both ends over the bench line with txcore extracted, so the line's loss and the reflections at both ends are inside them. model_eye therefore checks the superposition of those pulses and the fit of the receive path and the slicer, not a model of the line or the hybrid. The slicer's parameters come from runs of the receive amplifier driving both slicers at the same corner. The model starts from rest, as the transistor lane does. At tt its eye on the 130-bit pattern is within model_eye of the transistor lane's (results above).
 
-`make model-long` fits the model at every corner and runs one period of 8b/10b-coded PRBS15 in each direction, 40950 bits, through Verilator, with the threshold of all four slicers swept up and down. The figures below come from that target's run on commit 1e0e46f and are kept in the Long model records, which the target writes. They come from the model, not from transistors. The voltage margin is the smaller shift either way with no error, and three sigma of the receive amplifier's and the slicer's offsets combined is 19.6 mV (rx_offset and slicer_offset, 30 mismatch samples at tt).
+`make model-long` fits the model at every corner and runs one period of 8b/10b-coded PRBS15 in each direction, 40950 bits, through Verilator, with the threshold of all four slicers swept up and down. The figures below come from that target's run on commit a8c45c3 and are kept in the Long model records, which the target writes. They come from the model, not from transistors. The voltage margin is the smaller shift either way with no error, and three sigma of the receive amplifier's and the slicer's offsets combined is 19.6 mV (rx_offset and slicer_offset, 30 mismatch samples at tt).
 
 | Corner | Eye height (mV) | Eye width (UI) | Errors, both directions | Voltage margin (mV) |
 |---|---|---|---|---|
-| tt | 100.0 | 0.609 | 0 | 5.9 |
-| ss_hot | 69.0 | 0.535 | 26 | 0 |
-| ss_cold | 81.9 | 0.556 | 12 | 0 |
-| ff_cold | 99.0 | 0.569 | 0 | 5.1 |
+| tt | 100.0 | 0.609 | 2 | 0 |
+| ss_hot | 69.0 | 0.535 | 64 | 0 |
+| ss_cold | 81.9 | 0.556 | 90 | 0 |
+| ff_cold | 99.0 | 0.569 | 2 | 0 |
 
-The long records close the eye by about a third against the 130-bit pattern, because they reach longer runs of disparity. The through pulse carries a tail of about -5 mV a bit at the bridge for ten bits, and the echo carries the far end's reflection 13 bits after each bit. The slicer's preamplifier pole and reading point take most of the remaining eye, so the model makes errors at ss_hot and ss_cold with no shift. Against mismatch samples 5 and 6 of the lane, the model given each sample's offsets misses the one error that each makes by 9 to 14 mV of threshold (Lane model design notes, section Known answer against mismatch samples 5 and 6), so these margins are likely to be optimistic.
+The long records close the eye by about a third against the 130-bit pattern, because they reach longer runs of disparity. The through pulse carries a tail of about -5 mV a bit at the bridge for ten bits, and the echo carries the far end's reflection 13 bits after each bit. The slicer's preamplifier pole takes most of the remaining eye, and its latch keeps following the preamplifier into the next bit after the crossing, as the transistor latch does, so the model makes errors at every corner with no shift. Against mismatch samples 5 and 6 of the lane, the model given each sample's offsets misses the one error that each makes by 7.0 and 3.5 mV of threshold, while its slicer given the transistors' own slicer input makes both (Lane model design notes, section Known answer against mismatch samples 5 and 6). The model's slicer input is about 11 mV kind on that bit, so these figures may still be optimistic.
 
 ## Pattern logic
 

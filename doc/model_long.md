@@ -8,7 +8,7 @@ The threshold of all four slicers is then shifted up and down together (`+thresh
 
 | corner | bits a direction | eye height (mV) | eye width (UI) | errors, both directions | margin up (mV) | margin down (mV) | voltage margin (mV) | three sigma of offset (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 40950 | 100.0 | 0.609 | 0 | 8.6 | 5.9 | 5.9 | 19.6 |
-| ss_hot | 40950 | 69.0 | 0.535 | 26 | 0.0 | 0.0 | 0.0 | 19.6 |
-| ss_cold | 40950 | 81.9 | 0.556 | 12 | 0.0 | 0.0 | 0.0 | 19.6 |
-| ff_cold | 40950 | 99.0 | 0.569 | 0 | 7.4 | 5.1 | 5.1 | 19.6 |
+| tt | 40950 | 100.0 | 0.609 | 2 | 0.0 | 0.0 | 0.0 | 19.6 |
+| ss_hot | 40950 | 69.0 | 0.535 | 64 | 0.0 | 0.0 | 0.0 | 19.6 |
+| ss_cold | 40950 | 81.9 | 0.556 | 90 | 0.0 | 0.0 | 0.0 | 19.6 |
+| ff_cold | 40950 | 99.0 | 0.569 | 2 | 0.0 | 0.0 | 0.0 | 19.6 |

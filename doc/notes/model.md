@@ -9,7 +9,7 @@ The lane model in model/ is a real-number SystemVerilog model of one lane end an
 | hybrid | hybrid_model.sv | bridge output (A+ - B+) - (A- - B-), the far end's arrived bits through the through response plus this end's bits through the echo response | through, echo: one-bit pulses at the bridge, from the step run |
 | AC coupling | coupling_model.sv | gates = gain x bridge x s tau / (1 + s tau) | coupling_gain at 1 GHz and coupling_corner, from the receive-path AC run |
 | receive amplifier | amplifier_model.sv | one pole, out = gain x gates / (1 + s / (2 pi bandwidth)) | amplifier_gain at 100 MHz and amplifier_bandwidth, from the same AC run |
-| slicer | slicer_model.sv | the input through one pole of unity gain, read one tracking delay less the aperture before the falling clock, pulled toward the last decision, and compared with the threshold | slicer_pole and slicer_delay from the slicer AC run, slicer_offset and slicer_memory from a slow ramp up and down, slicer_aperture from swept steps |
+| slicer | slicer_model.sv | the input through one pole of unity gain, read one tracking delay less the aperture before the falling clock, pulled toward the last decision, then regenerated for 40 ps while it still follows the preamplifier, and its sign taken | slicer_pole and slicer_delay from the slicer AC run, slicer_offset and slicer_memory from a slow ramp up and down, slicer_aperture and slicer_regeneration from swept steps and toggle runs at both rates |
 
 The step run is two transients of the lane bench's own circuit, both ends over the bench line with txcore extracted. In the first the near end sends one bit low and then a long run of ones while the far end idles balanced, and in the second the near end stays low. Half their difference is the response to a full swing, and that step less itself one bit later is the pulse of one bit. The far end's reflection and the line's loss are therefore inside the through and echo pulses, and the line part carries only the delay. The launch pulse is cut one line delay after its bit, when the wave reaches the far end, so it holds no reflection from the far end.
 
@@ -17,7 +17,12 @@ The model starts from rest, as the transistor lane does: before the first bit ev
 
 ## Slicer
 
-The slicer model passes its input through one pole of unity gain, the preamplifier referred to its input, and keeps a short history of that output. On each falling clock the latch reads the history slicer_delay less slicer_aperture before the crossing, adds slicer_memory toward its last decision, and decides against the threshold. Where the aperture is longer than the delay, the latch reads the preamplifier after the crossing and decides that much later. The threshold is slicer_offset plus two plusargs in mV, `+threshold_mv` for every slicer and `+threshold_END_PHASE_mv` for one (such as `+threshold_far_even_mv`).
+The slicer model passes its input through one pole of unity gain, the preamplifier referred to its input, and keeps a short history of that output. On each falling clock the latch reads the history slicer_delay less slicer_aperture before the crossing, adds slicer_memory toward its last decision, and subtracts the threshold. The held level then regenerates for 40 ps with the time constant slicer_regeneration, while the preamplifier's later changes still add to it, and its sign at the end is the decision:
+
+    level(0) = preamp(read) +/- memory - threshold
+    level(t + step) = level(t) x (1 + step / regeneration) + preamp(read + t + step) - preamp(read + t)
+
+The preamplifier's changes after the read are weighed down by the growth, so they can overturn only a small held level, as the transistor latch slid through zero on the lone bit of mismatch sample 5. The decision is made 40 ps after the read. The threshold is slicer_offset plus two plusargs in mV, `+threshold_mv` for every slicer and `+threshold_END_PHASE_mv` for one (such as `+threshold_far_even_mv`). The 40 ps window is fixed in the model and in the fit (FOLLOW in the latch code), and a regeneration of 0 turns the following off.
 
 Each parameter comes from a run of the receive amplifier with its gates at vcm driving both slicers, as in the lane end:
 
@@ -26,21 +31,37 @@ Each parameter comes from a run of the receive amplifier with its gates at vcm d
 | slicer_pole | AC, the even slicer tracking | the -3 dB point of the preamplifier's outputs against its inputs |
 | slicer_delay | the same AC run | the group delay of the latch outputs behind the preamplifier's at 2.5 GHz |
 | slicer_offset, slicer_memory | a ramp of 8 mV up and down over 80 clock cycles each way | the mean and half the difference of the turning points on the two ramps |
-| slicer_aperture | steps of 40 mV either way, swept from 120 ps before to 8 ps after the even slicer's crossing | the middle of the widest run of candidate apertures that decide as the latch did; the odd slicer is checked on the same input |
+| slicer_aperture, slicer_regeneration | the step run, steps of 40 mV either way swept from 120 ps before to 8 ps after the even slicer's crossing, and the toggle runs at 10 and 12.5 Gb/s | fitted together on every decision of both slicers in the three runs; for each regeneration from 5 to 50 ps in 1 ps steps, the aperture is the middle of the widest run of candidates (-30 to +30 ps in 0.5 ps steps) with the fewest unmatched decisions, and the regeneration kept is the one with the fewest, then the widest run |
 
-The model_fit bench's runs at each corner on commit 1e0e46f, txcore extracted (`signoff sim signoff/sawdex.toml model_fit --corner C -j 2 --out build/signoff/fit_C`), gave these fits:
+The toggle runs look like data. Bits of 120 mV at the slicer input, with 30 ps edges, are centred 43 ps before each slicer's clock crossing as in the lane, with the clocks at 5 GHz and at 6.25 GHz. In blocks of four bits the even slicer makes a full decision and then meets a toggle of the other sign, and the bit after the toggle either returns to the full level or holds the toggle. The toggle grows from 0 to 90 mV in 3 mV steps, and each level is given in both signs and both ways. With four settling bits that makes 500 bits a rate, and 496 decisions of the two slicers are fitted.
+
+The model_fit bench's runs at each corner by `make model-long` on commit a8c45c3, txcore extracted (`signoff sim signoff/sawdex.toml model_fit --corner tt,ss_hot,ss_cold,ff_cold -j 2`, run folder build/signoff/sawdex.sim.model_fit), gave these fits from the schematic:
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | preamplifier gain at 100 MHz | 3.06 | 2.30 | 3.24 | 3.10 |
 | slicer_pole (ps) | 37.1 | 43.6 | 41.7 | 33.3 |
 | slicer_delay (ps) | 13.8 | 16.1 | 15.2 | 12.1 |
-| slicer_aperture (ps) | +12.4 | +11.9 | +15.4 | +9.4 |
+| slicer_aperture (ps) | -10.25 | -14.75 | -7.25 | -7.00 |
+| slicer_regeneration (ps) | 37 | 21 | 38 | 20 |
 | slicer_offset (mV) | -0.000 | +0.057 | -0.001 | -0.000 |
 | slicer_memory (mV) | 0.39 | 1.04 | 1.50 | 0.08 |
-| aperture decisions unmatched, of 258 | 0 | 0 | 0 | 0 |
+| step run decisions unmatched, of 258 | 0 | 5 | 0 | 0 |
+| 10 Gb/s toggle decisions unmatched, of 496 | 0 | 9 | 0 | 2 |
+| 12.5 Gb/s toggle decisions unmatched, of 496 | 6 | 15 | 13 | 0 |
 
-The latch therefore reads the preamplifier within 4 ps of the clock crossing at every corner. The memory is the hysteresis of a slow ramp, where the tracking loads have cleared the last decision. In data the last decision is worth more, about 10 mV at 10 Gb/s and 28 to 36 mV at 12.5 Gb/s, and the known answer below shows the cost of that.
+The latch is therefore read 19 to 31 ps before the clock crossing and follows the preamplifier for 40 ps from there. A model_fit run at tt now takes 185 CPU s, user and system, measured with `/usr/bin/time` around `signoff sim signoff/sawdex.toml model_fit --corner tt -j 2 --out build/toggle/cost` on commit 5b434d4, against about 146 s before. The two toggle runs take about 19 s each of it.
+
+The first fit read the latch at one instant, 1.4 ps before the crossing, with the slow ramp's memory. The toggle runs at tt show what it missed. The smallest toggle that the even slicer decides rightly at every larger level is:
+
+| Toggle run at tt | Bit after the toggle | Circuit (mV) | First fit (mV) | This fit (mV) |
+|---|---|---|---|---|
+| 10 Gb/s | returns to the full level | 36 | 27 | 36 |
+| 10 Gb/s | holds the toggle | 24 | 24 | 24 |
+| 12.5 Gb/s | returns to the full level | 66 | 48 | 63 |
+| 12.5 Gb/s | holds the toggle | 39 | 30 to 33 | 33 |
+
+Where the toggle is held, the first fit's slow-ramp memory is already right at 10 Gb/s, so the last decision is worth little more in data than on the ramp, while at 12.5 Gb/s both fits leave 6 mV of it. Where the next bit returns, the circuit needs 9 mV more at 10 Gb/s and 18 mV more at 12.5 Gb/s, because its latch still follows the preamplifier's output back toward the full level after the crossing. What the review run read as a memory of about 10 mV is this following. The regeneration accounts for it at 10 Gb/s, and for most of it at 12.5 Gb/s. At ss_hot the fit leaves 29 of 1250 decisions unmatched, so the model is least faithful there. These toggle figures were read by hand from the toggle runs at tt of the table above, through the latch code with each fit's parameters.
 
 ## Pulse cursors
 
@@ -67,7 +88,7 @@ The bridge's tail of about -47% at 10 Gb/s is the -5 mV a bit over ten bits that
 
 ## Agreement with the transistors
 
-The model bench runs the transistor lane on the same 130-bit pattern at the corners given to `--compare-at` (tt in signoff/sawdex.toml), with the slicers clocked at the model's eye centres. Run `make model` for the figures at tt. The `signoff sim` run of the model bench at tt on commit 1e0e46f, txcore extracted, read 144.3 mV of model eye against 155.4 mV on transistors (7.2%). The CI run of commit 9f70aaa, whose figures the datasheet gives, read 144.5 mV. The first fit, before the change below, read 25 mV.
+The model bench runs the transistor lane on the same 130-bit pattern at the corners given to `--compare-at` (tt in signoff/sawdex.toml), with the slicers clocked at the model's eye centres. Run `make model` for the figures at tt. The `signoff sim` run of the model bench at tt on commit 1e0e46f, txcore extracted, read 144.3 mV of model eye against 155.4 mV on transistors (7.2%). The CI run of commit 9f70aaa, whose figures the datasheet gives, read 144.5 mV. The first fit, before the change below, read 25 mV. The model bench's `signoff sim` run at tt on commit 5b434d4, with the regenerating slicer, read the same 144.3 mV against 155.4 mV (7.18%), and the model made no error on the pattern.
 
 ## Known answer against mismatch samples 5 and 6
 
@@ -76,7 +97,7 @@ The lane makes one error in mismatch samples 5 and 6 at tt. You run the comparis
 - The receive amplifier's part is the shift of the slicer input's mean.
 - Each slicer's own part is fitted from its inner nodes. Its preamplifier outputs are fitted to its input as a gain through one pole and a delay plus a constant, which gives the preamplifier's offset. The latch outputs late in each tracking phase, where the preamplifier's output is within 60 mV of zero, are fitted to the preamplifier's outputs in the same way, with the last decision and its decay as further terms. That gives the tracking pair's offset, which is divided by the preamplifier's gain. The latch pair carries no current while the latch tracks, so its own offset is not in the figure.
 
-The model, fitted at tt, then runs the lane pattern with each slicer's threshold shifted by its slicer offset less its end's amplifier offset, given by `+threshold_END_PHASE_mv`. Its clocks are placed from its own eye pass, as in the model bench, and again at the lane's clock crossings of the same run. The figures below come from `signoff sim benches/known_answer.toml lane_probe --corner tt --samples 6 -j 2 --out build/signoff/known_answer` and its nominal twin with `--samples 0` (out folder build/signoff/known_answer_nominal), txcore extracted, and from `python3 benches/model_known_answer.py compare` on commit 40784a6 with the model_fit run at tt of the table above.
+The model, fitted at tt, then runs the lane pattern with each slicer's threshold shifted by its slicer offset less its end's amplifier offset, given by `+threshold_END_PHASE_mv`. Its clocks are placed from its own eye pass, as in the model bench, and again at the lane's clock crossings of the same run. The figures below come from `signoff sim benches/known_answer.toml lane_probe --corner tt --samples 6 -j 2 --out build/signoff/known_answer` and its nominal twin with `--samples 0` (out folder build/signoff/known_answer_nominal), txcore extracted, and from `python3 benches/model_known_answer.py compare` on commit 40784a6 with the model_fit run at tt on commit 1e0e46f (slicer_aperture +12.4 ps, slicer_memory 0.39 mV, no regeneration).
 
 | Run | Slicer | Amplifier output offset (mV) | Slicer offset (mV) | Model threshold (mV) |
 |---|---|---|---|---|
@@ -95,9 +116,35 @@ The model, fitted at tt, then runs the lane pattern with each slicer's threshold
 | sample 5 | far end, bit 120 | none | none |
 | sample 6 | near end, bit 55 | none | none |
 
+### First attempt, with one reading instant
+
 Given no offsets the model makes no error, as it must. Given the offsets it misses both samples' errors, with its own clocks and with the lane's. Bit 120 of the far end and bit 55 of the near end are the same lone one of the pattern, after 11100 and before 00. The model decides it wrongly only when the far even slicer's threshold is raised a further 14.1 mV in sample 5, and the near odd slicer's a further 9.0 mV in sample 6, found by bisection to 0.4 mV. The nominal run's fit puts every slicer's own offset within 1.3 mV of zero, and the fits leave 13 to 15 mV rms at the preamplifier and 7 to 9 mV rms at the latch, so the offsets are read to about a millivolt.
 
 The model misses for two reasons. The slicer's memory is fitted as 0.39 mV from a slow ramp, while the last decision in data is worth about 10 mV, and for this bit both earlier decisions of the slicer's own latch and of the other are zeros. The latch also follows the preamplifier for longer when it holds a small level. In sample 5 a review run on commit 89c1bd0, with nodes probed inside the slicers, found 16.3 mV held at the crossing against 54.6 mV in the nominal run, the latch following the falling preamplifier output through the clock edge. The model's aperture is fitted once with steps of 40 mV, so it reads every bit at the same instant. As a trial, the same comparison was run with slicer_memory set by hand to 10 mV in a copy of the tt fit (`python3 benches/model_known_answer.py compare --fitted FOLDER`, FOLDER holding the copy). The model then made sample 6's error exactly, with its own clocks, and still none without offsets. In sample 5 it made far-end bits 13 and 57 wrong in place of bit 120, which needed a further 4.3 mV. A constant memory therefore accounts for most of the miss but does not place the errors, which points to the aperture's dependence on the held level as the rest. A memory and an aperture fitted on small levels after decisions of either sign are the next step, and were not tried here. `make model-known-answer` fails while the model misses.
+
+### Second attempt, with the latch's regeneration
+
+The second attempt keeps the lane runs and the offsets above, and changes the slicer model. Its aperture and regeneration are fitted together on the step run and the two toggle runs (Slicer above), and the memory stays as the ramp gives it, because at 10 Gb/s the toggle runs show no more memory than that. The figures come from `python3 benches/model_known_answer.py compare --samples 5,6 --fitted FOLDER` on commit 5b434d4, FOLDER holding model/parameters_tt.txt of commit a8c45c3 as `make model-parameters` copied it from the model_fit run at tt (slicer_aperture -10.25 ps, slicer_regeneration 37 ps, slicer_memory 0.39 mV).
+
+| Run | Lane's wrong bits | Model given the offsets, own clocks | Model given the offsets, lane's clocks | Model given none | Further shift that makes the lane's bit |
+|---|---|---|---|---|---|
+| nominal | none | none | none | none | no error to make |
+| sample 5 | far end, bit 120 | none | none | none | +7.0 mV on the far even slicer |
+| sample 6 | near end, bit 55 | near end, bit 65 | none | none | +3.5 mV on the near odd slicer |
+
+The model still misses, by half as much as the first attempt: 7.0 mV against 14.1 mV on bit 120 of sample 5, and 3.5 mV against 9.0 mV on bit 55 of sample 6. In sample 6 it now decides bit 65 of the near end wrongly in place of bit 55, the same slicer's next weakest bit. Given no offsets it makes no error, and `make model-known-answer` still fails.
+
+The comparison now also reads the lane's own slicer input through the slicer model, with only each slicer's own offset added to its threshold, because the amplifier's offset is inside that input. The margins are the held level at the decision less the threshold, toward the right bit:
+
+| Run | Slicer | Lane's wrong bits | Slicer model on the lane's input, wrong bits | Weakest bits (mV) |
+|---|---|---|---|---|
+| sample 5 | far even | 120 | 120 | bit 120 -2.4, bit 32 +11.6 |
+| sample 5 | far odd | none | 13, 57 | bit 13 -3.9, bit 57 -1.3 |
+| sample 5 | near odd | none | none | bit 55 +3.6, bit 65 +8.3 |
+| sample 6 | near odd | 55 | 55, 65 | bit 55 -4.3, bit 65 -1.4 |
+| sample 6 | near even | none | none | bit 78 +4.9, bit 122 +6.2 |
+
+Given the transistors' slicer input, the new slicer model therefore places both errors, and adds three bits within 4 mV of the threshold that the lane decides rightly. The first attempt's slicer on the same input, run through the same function by hand, left bit 120 of sample 5 right by 5.0 mV and bit 55 of sample 6 by 3.2 mV. The rest of the miss lies in the model's slicer input, not in its slicer. In the nominal run at the lane's clocks, the model's own input read through the slicer model holds bit 120 of the far end at +23.6 mV against the lane's +12.1 mV, and bit 55 of the near end at +22.5 mV against +10.6 mV. Both are the lone one after 11100, and the other weakest bits agree within 1 to 6 mV. The superposed through and echo pulses and the receive amplifier's one pole are therefore about 11 mV kind on that bit, which is more than the 7.0 and 3.5 mV that the model still misses by. The next step is the model's slicer input on that bit, not its slicer.
 
 ## A one-bit pulse out of the balanced start was too wide
 
@@ -113,6 +160,6 @@ The model testbench first wrote each sample's time with five significant digits.
 
 ## What the long records show
 
-`make model-long` fits the model at every corner, runs the slicer and rxamp benches with 30 mismatch samples at tt, and then runs 40950 bits of 8b/10b-coded PRBS15 in each direction through the model at each corner, with the threshold of all four slicers swept up and down. It writes the Long model records, whose table is the record of the run on commit 1e0e46f. At tt the model's eye at the slicer input is 100.0 mV, against 144.3 mV on the 130-bit pattern, and the threshold can move 8.6 mV up and 5.9 mV down without an error. Three sigma of the receive amplifier's and the slicer's offsets combined is 19.6 mV, so the voltage margin at tt covers less than one sigma. At ss_hot and ss_cold the model makes 26 and 12 errors with no shift at all, while their eyes at the slicer input are 69.0 and 81.9 mV open. The earlier slicer, which decided on its input itself, made no error at any corner on the same record, so the errors come from the preamplifier's pole and the latch's reading point.
+`make model-long` fits the model at every corner, runs the slicer and rxamp benches with 30 mismatch samples at tt, and then runs 40950 bits of 8b/10b-coded PRBS15 in each direction through the model at each corner, with the threshold of all four slicers swept up and down. It writes the Long model records, whose table is the record of the run on commit a8c45c3, the first with the slicer's regeneration. At tt the model's eye at the slicer input is 100.0 mV, against 144.3 mV on the 130-bit pattern. With no shift the model makes 2 errors at tt and at ff_cold, 64 at ss_hot and 90 at ss_cold, so its voltage margin is 0 at every corner, against 19.6 mV of three sigma of the receive amplifier's and the slicer's offsets combined. The two errors at tt lie about 1 mV beyond the threshold, read by hand from the tt record through the latch code, which decides as the model does on every bit but two that lie within 0.3 mV of the threshold. The first slicer, read at one instant, made no error at tt and ff_cold on commit 1e0e46f, with voltage margins of 5.9 and 5.1 mV, and 26 and 12 errors at ss_hot and ss_cold. The regeneration lets the latch follow the next bit's preamplifier output, which the toggle runs show the circuit does, and that costs the weakest bits of a long record about 6 mV more. The earlier slicer, which decided on its input itself, made no error at any corner on the same record, so the errors come from the preamplifier's pole and from how the latch reads and follows it.
 
-The through pulse has a tail of about -5 mV a bit at the bridge for ten bits, which points to the coils' magnetizing inductance, and the echo carries the far end's reflection 13 bits after each bit. The 130-bit pattern does not reach the worst runs of disparity and reflection that a long record holds. No transistor run of a long record was made, and the model misses about 9 to 14 mV of the latch's behaviour on the worst bit of the lane pattern (known answer above), so the long-record margins are likely to be optimistic.
+The through pulse has a tail of about -5 mV a bit at the bridge for ten bits, which points to the coils' magnetizing inductance, and the echo carries the far end's reflection 13 bits after each bit. The 130-bit pattern does not reach the worst runs of disparity and reflection that a long record holds. No transistor run of a long record was made. On the lane pattern the slicer model places the errors of mismatch samples 5 and 6 when it is given the transistors' own slicer input, while the model's slicer input is about 11 mV kind on the weakest bit (known answer above), so the long-record margins may still be optimistic by about that much.
