@@ -50,7 +50,7 @@ The model_fit bench's runs at each corner by `make model-long` on commit a8c45c3
 | 10 Gb/s toggle decisions unmatched, of 496 | 0 | 9 | 0 | 2 |
 | 12.5 Gb/s toggle decisions unmatched, of 496 | 6 | 15 | 13 | 0 |
 
-The latch is therefore read 19 to 31 ps before the clock crossing and follows the preamplifier for 40 ps from there. A model_fit run at tt now takes 185 CPU s, user and system, measured with `/usr/bin/time` around `signoff sim signoff/sawdex.toml model_fit --corner tt -j 2 --out build/toggle/cost` on commit 5b434d4, against about 146 s before. The two toggle runs take about 19 s each of it.
+The latch is therefore read 19 to 31 ps before the clock crossing and follows the preamplifier for 40 ps from there. A model_fit run at tt now takes 185 CPU s, user and system, measured with `/usr/bin/time` around `signoff sim signoff/sawdex.toml model_fit --corner tt -j 2 --out build/toggle/cost` on commit 5b434d4, of which the two toggle runs take about 19 s each.
 
 The first fit read the latch at one instant, 1.4 ps before the crossing, with the slow ramp's memory. The toggle runs at tt show what it missed. The smallest toggle that the even slicer decides rightly at every larger level is:
 
