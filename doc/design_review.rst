@@ -307,11 +307,10 @@ were built and first run. No reviewer outside that work has read them yet.
 Review of the margin and the CI cost
 ------------------------------------
 
-Every row was met in CI when a review run of commit 89c1bd0, with txcore
-extracted, probed the slicers' inner nodes in a copy of the lane bench and
-tried held-out cases that CI does not run. It found that the lane's margin
-is thin where no row looks, and that CI costs too much CPU for a two-core
-machine. The figures in the first column are that run's, at tt unless they
+A review run of commit 89c1bd0, with txcore extracted, probed the
+slicers' inner nodes in a copy of the lane bench and tried held-out cases
+that CI does not run. It found that the lane's margin is thin where no row
+looks, and that CI costs too much CPU for a two-core machine. The figures in the first column are that run's, at tt unless they
 say otherwise.
 
 .. list-table::
@@ -328,8 +327,16 @@ say otherwise.
        +16.3 mV (+54.6 mV in the nominal run) and slides through zero as it
        keeps following the falling preamplifier output.
      - serious
-     - KNOWN_ANSWER_FIX
-     - KNOWN_ANSWER_RUN
+     - None yet in the circuit, so errors_mismatch stays open. The model
+       was given the offsets that samples 5 and 6 carry, measured in the lane's
+       own runs of them (receive amplifier -11.17 mV at the far end in sample 5,
+       -10.96 mV at the near end in sample 6). Its second attempt, with the
+       latch's regeneration, needs 7.0 and 3.5 mV more threshold to make those
+       samples' errors (14.1 and 9.0 mV in the first). On the transistors' own
+       slicer input the slicer model places both errors, so the rest of the miss
+       is the model's slicer input, about 11 mV kind on that bit.
+     - lane bench (errors_mismatch, 10 samples at
+       tt), ``make model-known-answer`` as recorded in the model notes
    * - The slicer's preamplifier acts as a gain of 2.89 with one 38 ps pole
        in series with the receive amplifier's 4.4 GHz, and the latch at the
        crossing follows the slicer input of 58 to 60 ps earlier. Sample 5
@@ -337,29 +344,51 @@ say otherwise.
        of its last decision about 10 mV, and the near end's reflection of
        the far end's own bits -27.8 mV. No row looked at any of these.
      - serious
-     - MARGIN_FIX
-     - MARGIN_RUN
+     - The model's slicer now has the preamplifier's pole (37.1 ps at tt,
+       43.6 ps at ss_hot), the tracking delay, an aperture, a regeneration and a
+       memory, fitted at every corner. model_fit prints the cursors at the
+       latch's tracking input, with a post-cursor of 20.3% of the cursor at tt
+       and 34.5% at ss_hot at 10 Gb/s. ``make model-long`` sets the voltage
+       margin beside three sigma of the combined offset, 19.6 mV. The margin is
+       0 mV at every corner, with 2 to 90 errors on PRBS15 and no shift. These
+       are printed figures without rows, and the receive path is still to be
+       widened against them.
+     - model_fit bench at four corners,
+       ``make model-long`` (Long model records)
    * - At 12.5 Gb/s all 18 errors are lone bits whose slicer input was right
        by 29 to 73 mV. The preamplifier's post-cursor is 47.5% of its
        cursor, and the previous decision shifts the latch by 28 to 36 mV.
      - serious
-     - RATE_FIX
-     - RATE_RUN
+     - None in the circuit, so errors_12g5 stays a stretch figure with 18
+       errors. model_fit prints the cursors at 12.5 Gb/s, where the latch's
+       post-cursor is 40.6% of the cursor at tt and 50.6% at ss_hot, and fits
+       the regeneration on a toggle run at 6.25 GHz clocks as well as at 5 GHz.
+     - lane12g5 at tt, model_fit bench at four corners
    * - The far-end pulse at the bridge difference, before the coupling
        capacitors, carries a tail of about -5 mV a bit for ten bits. The
        model's PRBS15 eye is 99.9 mV at tt and 68.4 mV at ss_hot against
        144.5 and 119.0 mV on the 130-bit pattern.
      - moderate
-     - TAIL_FIX
-     - TAIL_RUN
+     - None in the circuit yet. model_fit prints the sum of the pulse
+       from 2 to 30 UI after the cursor at the bridge difference, -46.5% of the
+       cursor at tt and -45.6 to -48.1% over the corners at 10 Gb/s.
+     - model_fit bench at four corners
    * - The model's slicer decided ``in > offset`` with an offset fitted on a
        schematic without mismatch (0.000 mV) and had no aperture or memory,
        so the model gave 0 errors in 40950 bits at every corner while a
        transistor sample failed. The generated ``doc/model_long.md`` had
        been edited by hand.
      - serious
-     - SLICER_FIX
-     - SLICER_RUN
+     - The model's slicer reads its input through the fitted
+       preamplifier pole and delay, regenerates the held level while the
+       preamplifier's later changes still add to it, keeps a memory of its last
+       decision, and takes its threshold from ``+threshold_mv`` and
+       ``+threshold_END_PHASE_mv``. Each parameter is fitted at every corner.
+       model_eye still reads 7.18% at tt. ``doc/model_long.md`` is written only
+       by ``make model-long`` and committed as it was written.
+     - model_fit bench at four corners, model bench at
+       tt (model_eye), ``make model-long``, ``make model-known-answer``, and the
+       fault rx_load_length_model on model_amplifier_gain
    * - The port bench's AC analysis held txp = txn, so both output devices
        shared the tail, a state that data never holds. Echo, return loss and
        the far-end reflection were read in it alone.
