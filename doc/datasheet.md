@@ -162,11 +162,13 @@ The logic testbench runs two instances around the lane model at tt and flips six
 
 - The lane has no clock recovery. The benches place the slicer clocks from a first pass of the lane.
 - The lane makes one error in 2 of the 10 mismatch samples at tt (errors_mismatch).
-- A silent end reflects about 0.22 of a wave from the far end, against the own row's 0.2 (far_reflection).
+- A silent end held in either data state reflects -10.3 to -10.8 dB of a wave from the far end, against the specification's -13.98 dB (far_reflection).
 - The start offset at tt is just above the own row's 5 mV (start_offset).
 - The receive amplifier's bandwidth with both slicers as load is 4.3 to 4.9 GHz against the plan's 7 GHz.
 - The 12.5 Gb/s stretch row makes errors at tt.
 - Extraction is capacitance only, so the IR drop along txcore's buses is not simulated. The coils are a lumped model, not a drawn transformer.
-- The model has no noise, no supply or temperature dependence within a run, and no mismatch. It is fitted at one corner at a time.
+- The model has no noise and no supply or temperature dependence within a run, and it is fitted at one corner at a time. Mismatch enters it only as slicer thresholds set from outside.
+- Given the offsets of mismatch samples 5 and 6, the model misses those samples' errors by 7.0 and 3.5 mV of threshold (model notes, known answer).
+- The model's voltage margin on PRBS15 is 0 mV at every corner, against 19.6 mV of three sigma of the combined offset (Long model records).
 - No transistor run covers a long record, so the PRBS15 figures rest on the model alone.
 - The flow's timing uses one extraction for both corners and sets no clock uncertainty.
