@@ -25,6 +25,15 @@ GUARD_BITS = 4
 READ_AFTER = 0.85
 APERTURE = 43e-12
 ENDS = ("near", "far")
+
+# transient accuracy of the eye search and of the counted pass
+# The eye search only places the clocks, so it runs with a loose reltol and long steps, which
+# moves its phase by 1 to 2 ps against a pass at full accuracy. The counted pass keeps the 2 ps
+# step, because 3 ps moves its eye phase by 1 ps and the far end's start offset with it by 14%.
+SEARCH_OPTIONS = "reltol=1e-2"
+SEARCH_STEP = 20e-12
+COUNT_OPTIONS = "reltol=1e-3"
+COUNT_STEP = 2e-12
 SAVED = ["v(xnear.outp)", "v(xnear.outn)", "v(xfar.outp)", "v(xfar.outn)",
          "v(near_rxep)", "v(near_rxen)", "v(near_rxop)", "v(near_rxon)",
          "v(far_rxep)", "v(far_rxen)", "v(far_rxop)", "v(far_rxon)", "i(vddnear)"]
@@ -115,8 +124,8 @@ def clock_source(name, node, first_fall, half, vdd, invert):
             f"r{name} {name}s {node} {SOURCE_OHMS}\n")
 
 
-def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED):
-    """The lane transient: both ends, the line, sources and what is saved."""
+def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED, options="", max_step=2e-12):
+    """The lane transient: both ends, the line, sources and what is saved (options add to the header's)."""
     sent = sent or {"near": bits, "far": received_bits(bits)["near"]}
     start = LEAD_BITS * period
     text = [f"* lane at {1 / period / 1e9:g} Gb/s",
@@ -136,10 +145,12 @@ def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED):
         for port in ("rxep", "rxen", "rxop", "rxon"):
             text.append(f"c{end}{port} {end}_{port} 0 10f")
     text.append("xline pinnearp pinnearn pinfarp pinfarn 0 line")
+    if options:
+        text.append(f".options {options}")
     text.append(".control")
     text.append("set wr_singlescale\nset wr_vecnames")
     text.append(f"save {' '.join(saved)}")
-    text.append(f"tran 1p {stop:.4e} 0 2p")
+    text.append(f"tran 1p {stop:.4e} 0 {max_step * 1e12:g}p")
     text.append(f"wrdata lane.dat {' '.join(saved)}")
     text.append(".endc\n.end\n")
     return "\n".join(text), start
@@ -171,6 +182,61 @@ def simulate(name, text, folder, stop, saved=SAVED):
     return record
 
 
+def search_eyes(folder, bits, period, stop, vdd, options="", max_step=2e-12):
+    """Pass 1: each end's eye at the receive amplifier with the clocks at an arbitrary phase."""
+    received = received_bits(bits)
+    saved = [f"v(x{end}.{side})" for end in ENDS for side in ("outp", "outn")]
+    text, start = deck(bits, period, stop, {"near": 0.0, "far": 0.0}, vdd, saved=saved,
+                       options=options, max_step=max_step)
+    record = simulate("eye_pass", text, folder, stop, saved=saved)
+    eyes = {}
+    for end in ENDS:
+        volts = record[f"v(x{end}.outp)"] - record[f"v(x{end}.outn)"]
+        eyes[end] = eye.measure(record["time"], volts, period, start, received[end])
+    return eyes
+
+
+def count_errors(folder, bits, period, stop, vdd, eyes, options="", max_step=2e-12):
+    """Pass 2: eyes, start offsets, errors and power with each end's clocks at its eye centre."""
+
+    # A latch holds its input as it was one tracking delay before the clock crossing (40 to 47 ps
+    # on the slicer bench), so the crossing is set that much after the eye centre, where a
+    # recovered clock would settle.
+    falls = {end: eyes[end].first_sample + APERTURE for end in ENDS}
+    text, start = deck(bits, period, stop, falls, vdd, options=options, max_step=max_step)
+    record = simulate("error_pass", text, folder, stop)
+    return read_counted(record, bits, period, start, vdd, eyes)
+
+
+def read_counted(record, bits, period, start, vdd, eyes):
+    """Each end's eye, start offset and errors, and the near end's power, from a pass 2 record."""
+    received = received_bits(bits)
+    time_axis = record["time"]
+
+    # measure the eyes and the start in the pass whose errors are counted
+    result = {end: {} for end in ENDS}
+    for end in ENDS:
+        volts = record[f"v(x{end}.outp)"] - record[f"v(x{end}.outn)"]
+        final = eye.measure(time_axis, volts, period, start, received[end])
+        offset = baseline.start_offset(time_axis, volts, final.sample_times(len(bits)), received[end], period)
+        result[end].update(eye=final, offset=offset)
+
+    # count every bit at the clocks placed from pass 1
+    for end in ENDS:
+        centres = eyes[end].sample_times(len(bits)) + APERTURE
+        even = record[f"v({end}_rxep)"] - record[f"v({end}_rxen)"]
+        odd = record[f"v({end}_rxop)"] - record[f"v({end}_rxon)"]
+        result[end]["errors"] = slicer_errors(time_axis, even, odd, centres, received[end], period)
+
+    # power of the near end over the pattern
+    supply = -record["i(vddnear)"]
+    window = (time_axis >= start) & (time_axis <= start + len(bits) * period)
+    times, amps = time_axis[window], supply[window]
+    charge = np.sum((amps[1:] + amps[:-1]) / 2 * np.diff(times))
+    power = vdd * charge / (times[-1] - times[0])
+    return result, power
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rate", type=float, default=10e9)
@@ -179,67 +245,34 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1 / args.rate
     bits = pattern()
-    received = received_bits(bits)
 
     # size the record for the line's delay, the receive chain and the eye search
     stop = record_stop(len(bits), period)
     print(f"line delay {line_delay() * 1e12:.0f} ps, record of {stop / period:.0f} bits", flush=True)
 
     # find each end's eye centre with the clocks at an arbitrary phase
-    print(f"pass 1: {len(bits)} bits at {args.rate / 1e9:g} Gb/s, eye search", flush=True)
-    text, start = deck(bits, period, stop, {"near": 0.0, "far": 0.0}, vdd)
-    record = simulate("eye_pass", text, folder, stop)
-    time_axis = record["time"]
-    eyes = {}
+    print(f"pass 1: {len(bits)} bits at {args.rate / 1e9:g} Gb/s, eye search with {SEARCH_OPTIONS} "
+          f"and steps up to {SEARCH_STEP * 1e12:g} ps", flush=True)
+    eyes = search_eyes(folder, bits, period, stop, vdd, options=SEARCH_OPTIONS, max_step=SEARCH_STEP)
     for end in ENDS:
-        volts = record[f"v(x{end}.outp)"] - record[f"v(x{end}.outn)"]
-        eyes[end] = eye.measure(time_axis, volts, period, start, received[end])
-        print(f"{end} end: eye {eyes[end].height * 1e3:.1f} mV, {eyes[end].width:.3f} UI, "
+        print(f"{end} end: eye {eyes[end].height * 1e3:.1f} mV, {eyes[end].width:.3f} UI at search accuracy, "
               f"first bit centred at {eyes[end].first_sample * 1e12:.1f} ps", flush=True)
 
     # clock the slicers at the eye centres and count every bit
     # Placing the clocks from the first pass stands in for the clock recovery that the lane does not have.
     print("pass 2: slicers clocked at the eye centres found in pass 1, in place of clock recovery", flush=True)
-    # A latch holds its input as it was one tracking delay before the clock crossing (40 to 47 ps
-    # on the slicer bench), so the crossing is set that much after the eye centre, where a
-    # recovered clock would settle.
-    falls = {end: eyes[end].first_sample + APERTURE for end in ENDS}
-    text, start = deck(bits, period, stop, falls, vdd)
-    record = simulate("error_pass", text, folder, stop)
-    time_axis = record["time"]
-
-    # measure the eyes and the start in the pass whose errors are counted
-    final = {}
-    offsets = []
+    result, power = count_errors(folder, bits, period, stop, vdd, eyes, options=COUNT_OPTIONS, max_step=COUNT_STEP)
     for end in ENDS:
-        volts = record[f"v(x{end}.outp)"] - record[f"v(x{end}.outn)"]
-        final[end] = eye.measure(time_axis, volts, period, start, received[end])
-        offset = baseline.start_offset(time_axis, volts, final[end].sample_times(len(bits)), received[end], period)
-        offsets.append(abs(offset))
-        print(f"{end} end: eye {final[end].height * 1e3:.1f} mV, {final[end].width:.3f} UI; "
-              f"{offset * 1e3:+.2f} mV from the settled level before the first far-end bit", flush=True)
-
-    # count every bit at the clocks placed in pass 1
-    total = 0
+        final = result[end]["eye"]
+        print(f"{end} end: eye {final.height * 1e3:.1f} mV, {final.width:.3f} UI; "
+              f"{result[end]['offset'] * 1e3:+.2f} mV from the settled level before the first far-end bit", flush=True)
     for end in ENDS:
-        centres = eyes[end].sample_times(len(bits)) + APERTURE
-        even = record[f"v({end}_rxep)"] - record[f"v({end}_rxen)"]
-        odd = record[f"v({end}_rxop)"] - record[f"v({end}_rxon)"]
-        wrong = slicer_errors(time_axis, even, odd, centres, received[end], period)
-        print(f"{end} end: {wrong} errors in {len(bits)} bits", flush=True)
-        total += wrong
+        print(f"{end} end: {result[end]['errors']} errors in {len(bits)} bits", flush=True)
 
-    # power of the near end over the pattern
-    supply = -record["i(vddnear)"]
-    window = (time_axis >= start) & (time_axis <= start + len(bits) * period)
-    times, amps = time_axis[window], supply[window]
-    charge = np.sum((amps[1:] + amps[:-1]) / 2 * np.diff(times))
-    power = vdd * charge / (times[-1] - times[0])
-
-    print(f"errors = {total}")
-    print(f"eye_height_mv = {min(e.height for e in final.values()) * 1e3:.2f}")
-    print(f"eye_width_ui = {min(e.width for e in final.values()):.4f}")
-    print(f"start_offset_mv = {max(offsets) * 1e3:.2f}")
+    print(f"errors = {sum(result[end]['errors'] for end in ENDS)}")
+    print(f"eye_height_mv = {min(result[end]['eye'].height for end in ENDS) * 1e3:.2f}")
+    print(f"eye_width_ui = {min(result[end]['eye'].width for end in ENDS):.4f}")
+    print(f"start_offset_mv = {max(abs(result[end]['offset']) for end in ENDS) * 1e3:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
 
 
