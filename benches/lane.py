@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -26,10 +27,9 @@ READ_AFTER = 0.85
 APERTURE = 43e-12
 ENDS = ("near", "far")
 
-# A reltol of 1e-3 in place of the header's 1e-4 keeps every lane figure within 0.3% and the
-# phases on their picosecond, because the 2 ps step bounds the error. Longer steps move the eye
-# phase by a picosecond or more, and the far end's start offset with it by 14%.
-LANE_OPTIONS = "reltol=1e-3"
+# KLU in place of ngspice's default sparse solver takes the same timepoints to within 0.1 uV
+# and about a tenth less CPU. Looser tolerances were tried and moved the eye phase by 1 to 4 ps.
+LANE_OPTIONS = "klu"
 SAVED = ["v(xnear.outp)", "v(xnear.outn)", "v(xfar.outp)", "v(xfar.outn)",
          "v(near_rxep)", "v(near_rxen)", "v(near_rxop)", "v(near_rxon)",
          "v(far_rxep)", "v(far_rxen)", "v(far_rxop)", "v(far_rxon)", "i(vddnear)"]
@@ -120,7 +120,7 @@ def clock_source(name, node, first_fall, half, vdd, invert):
             f"r{name} {name}s {node} {SOURCE_OHMS}\n")
 
 
-def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED, options="", max_step=2e-12):
+def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED, options=""):
     """The lane transient: both ends, the line, sources and what is saved (options add to the header's)."""
     sent = sent or {"near": bits, "far": received_bits(bits)["near"]}
     start = LEAD_BITS * period
@@ -146,7 +146,7 @@ def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED, options="", max
     text.append(".control")
     text.append("set wr_singlescale\nset wr_vecnames")
     text.append(f"save {' '.join(saved)}")
-    text.append(f"tran 1p {stop:.4e} 0 {max_step * 1e12:g}p")
+    text.append(f"tran 1p {stop:.4e} 0 2p")
     text.append(f"wrdata lane.dat {' '.join(saved)}")
     text.append(".endc\n.end\n")
     return "\n".join(text), start
@@ -157,6 +157,7 @@ def ngspice(name, text, folder):
     path = folder / f"{name}.sp"
     path.write_text(text)
     began = time.monotonic()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
@@ -164,7 +165,9 @@ def ngspice(name, text, folder):
            if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
     if done.returncode or bad:
         raise RuntimeError(f"{name}: ngspice failed: {(bad or [f'exit {done.returncode}'])[0]}")
-    print(f"{name}: ngspice took {time.monotonic() - began:.0f} s", flush=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime
+    print(f"{name}: ngspice took {time.monotonic() - began:.0f} s, {cpu:.0f} s of CPU", flush=True)
     return log
 
 
@@ -178,12 +181,12 @@ def simulate(name, text, folder, stop, saved=SAVED):
     return record
 
 
-def search_eyes(folder, bits, period, stop, vdd, options="", max_step=2e-12):
+def search_eyes(folder, bits, period, stop, vdd, options=""):
     """Pass 1: each end's eye at the receive amplifier with the clocks at an arbitrary phase."""
     received = received_bits(bits)
     saved = [f"v(x{end}.{side})" for end in ENDS for side in ("outp", "outn")]
     text, start = deck(bits, period, stop, {"near": 0.0, "far": 0.0}, vdd, saved=saved,
-                       options=options, max_step=max_step)
+                       options=options)
     record = simulate("eye_pass", text, folder, stop, saved=saved)
     eyes = {}
     for end in ENDS:
@@ -192,14 +195,14 @@ def search_eyes(folder, bits, period, stop, vdd, options="", max_step=2e-12):
     return eyes
 
 
-def count_errors(folder, bits, period, stop, vdd, eyes, options="", max_step=2e-12):
+def count_errors(folder, bits, period, stop, vdd, eyes, options=""):
     """Pass 2: eyes, start offsets, errors and power with each end's clocks at its eye centre."""
 
     # A latch holds its input as it was one tracking delay before the clock crossing (40 to 47 ps
     # on the slicer bench), so the crossing is set that much after the eye centre, where a
     # recovered clock would settle.
     falls = {end: eyes[end].first_sample + APERTURE for end in ENDS}
-    text, start = deck(bits, period, stop, falls, vdd, options=options, max_step=max_step)
+    text, start = deck(bits, period, stop, falls, vdd, options=options)
     record = simulate("error_pass", text, folder, stop)
     return read_counted(record, bits, period, start, vdd, eyes)
 
