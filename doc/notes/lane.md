@@ -46,3 +46,75 @@ The sampling point was moved as a first check, on the same ten samples:
 | 35 ps | tt and samples 1 to 3 without error; the run was stopped before samples 4 to 10 |
 
 The bench keeps 43 ps, which the slicer bench measures, rather than a value chosen to pass. The row is listed as unmet. A slicer with more tracking bandwidth, or a sampling point found by a clock-recovery loop on the slicer's own outputs, would address it.
+
+## CPU time of the lane runs
+
+CI runs the lane 15 times (four corners, ten mismatch samples at tt and the 12.5 Gb/s stretch row), and each run is two transients of about 14.5 ns with both ends on the extracted core. In the reference run of 2438e38 described below, the 30 passes took 5,795 s by the wall times in the bench's log, on an 8-core machine shared with other simulations. More than half of a transient's CPU goes to evaluating the 862 PSP103 transistors of the two ends, 386 of them in each txcore because it is extracted finger by finger. The rest goes to the matrix and to ngspice itself. A pass costs about 18 ms per timepoint, and the deck's 2 ps step limit, together with the short steps after every source corner, sets about 65 timepoints per bit.
+
+The bench now solves both passes with KLU (`.options klu`) at the header's tolerances and saves only the four receive-amplifier outputs in the eye search. KLU takes the same timepoints as the default sparse solver, and at tt the two second-pass records differ by at most 41 nV. Every phase and error count stays as it was. The near-end start offsets of samples 2 and 7 move by 0.13% and 0.11%, and every other figure by less than 0.01%.
+
+You can follow the CPU time of each pass in the bench's log, which prints it after the wall time (`error_pass: ngspice took 154 s, 154 s of CPU`).
+
+### Levers that were tried
+
+Each lever was compared with the reference run of 2438e38 (`signoff sim signoff/sawdex.toml lane lane12g5 -j 2`, every context, txcore extracted with capacitance only). Figures were compared at full precision from the records, not from the printed lines. The step and tolerance trials ran the bench's own second pass at the reference's first-pass phases, so that only the solver setting differed. They were run from a script outside the repository that calls the bench's deck, simulate and measurement functions, in folders under build/exp. The eye search at reltol 1e-3 ran in the candidate run at 9a019bb (build/signoff/cand2), which was stopped after four contexts.
+
+| Lever | CPU of a pass | Result |
+|---|---|---|
+| KLU | 168 s in place of 189 s (ss_hot, second pass, back to back) | same timepoints, every figure within 0.14% at every context (table below); kept |
+| Eye search saves 4 vectors in place of 13 | no measurable change | kept, since nothing else reads them |
+| reltol 1e-3 with the 2 ps step | 153 s in place of 171 s (tt) | within 0.53% at 13 contexts, but the far start offset at ff_cold moved by 2.2% and the near one of sample 9 by 1.7%, and the eye search moved the phase by 1 ps at ss_cold and ff_cold (near ends) |
+| reltol 2e-4 with the 2 ps step | 169 s (ff_cold) | the far start offset at ff_cold still moved by 2.3% |
+| reltol 3e-3 or 1e-2 with the 2 ps step | 144 s and 129 s (tt) | far start offset at tt 1.9% and 7% off |
+| Step limit of 2.5 to 10 ps, reltol 1e-4 to 1e-3 | 89 to 160 s (tt) | eye heights 0.25% to 4.0% low, far start offset 1.8% to 36% off |
+| Trapezoidal integration with a 3 or 4 ps step | 113 s and 84 s (tt) | eye heights within 0.1%, far start offset 14% and 16% off |
+| Behavioural sources without breakpoints, reltol 1e-3 | 129 s in place of 153 s at reltol 1e-3 alone (tt) | far start offset 32% off, far eye width 2.3% off |
+| Eye search on the first 20 to 100 bits of the reference record | not simulated | phase off by up to 9 ps (tt), 5 ps (ss_hot) and still 2 ps with 100 bits |
+| Eye search at reltol 1e-2 and 20 ps steps | 49 s in place of 152 s with KLU (tt) | phase off by 1 to 4 ps, and ss_cold made an error (table below) |
+
+The step and tolerance levers fail on the start offset rather than on the eyes. The second pass measures its own eye, and the start offset uses that eye's sampling phase, which sits on a 1 ps grid. Where two neighbouring phases give eye heights within about 0.1 mV of each other (1213 and 1214 ps at the far end at ff_cold, 170.85 and 170.96 mV), any change of the solution picks the other one. One picosecond moves the far end's settled level, and with it the start offset, by about 0.08 mV, which is 2.4% at ff_cold and about 14% at tt. The eye search has the same ties, so a cheaper search moves the clocks too, and the lane's errors with them. With the loose search, the near end at ss_cold was clocked 2 ps late and made one error where the reference made none.
+
+A sampling phase from a short pulse run was not tried. It would superpose pulse responses and leave out the slicers' kickback and the receive amplifier's compression, and the loose search already showed that a 2 ps shift costs an error at ss_cold.
+
+### Phases of the loose eye search
+
+The candidate with the eye search at reltol 1e-2 and 20 ps steps (commit 2074223, folder build/signoff/cand) was stopped after six contexts. The errors after are those of its second pass, which ran only where a figure is given.
+
+| Context | End | Today's phase | New phase | Difference | Errors before | Errors after |
+|---|---|---|---|---|---|---|
+| lane tt | near | 1217 ps | 1218 ps | +1 ps | 0 | 0 |
+| lane tt | far | 1217 ps | 1218 ps | +1 ps | 0 | 0 |
+| lane ss_hot | near | 1219 ps | 1220 ps | +1 ps | 0 | 0 |
+| lane ss_hot | far | 1223 ps | 1224 ps | +1 ps | 0 | 0 |
+| lane ss_cold | near | 1219 ps | 1221 ps | +2 ps | 0 | 1 |
+| lane ss_cold | far | 1223 ps | 1224 ps | +1 ps | 0 | 0 |
+| lane ff_cold | near | 1212 ps | 1214 ps | +2 ps | 0 | 0 |
+| lane ff_cold | far | 1213 ps | 1217 ps | +4 ps | 0 | 0 |
+| lane tt sample 1 | near | 1217 ps | 1218 ps | +1 ps | 0 | not run |
+| lane tt sample 1 | far | 1218 ps | 1218 ps | 0 ps | 0 | not run |
+| lane12g5 tt | near | 1119 ps | 1123 ps | +4 ps | 8 | not run |
+| lane12g5 tt | far | 1120 ps | 1123 ps | +3 ps | 10 | not run |
+
+### The run with KLU
+
+The bench at fdf918b ran every context with `signoff sim signoff/sawdex.toml lane lane12g5 -j 2 --out build/signoff/cand3`, txcore extracted with capacitance only from `make layout`. Each phase is the first sample of the near and far end, and the last column is the largest change of any figure of that context against the reference.
+
+| Context | Today's phases | Phases with KLU | Errors before | Errors after | Largest change |
+|---|---|---|---|---|---|
+| lane tt | 1217 and 1217 ps | 1217 and 1217 ps | 0 and 0 | 0 and 0 | 0.000% |
+| lane ss_hot | 1219 and 1223 ps | 1219 and 1223 ps | 0 and 0 | 0 and 0 | 0.000% |
+| lane ss_cold | 1219 and 1223 ps | 1219 and 1223 ps | 0 and 0 | 0 and 0 | 0.000% |
+| lane ff_cold | 1212 and 1213 ps | 1212 and 1213 ps | 0 and 0 | 0 and 0 | 0.000% |
+| lane tt sample 1 | 1217 and 1218 ps | 1217 and 1218 ps | 0 and 0 | 0 and 0 | 0.000% |
+| lane tt sample 2 | 1217 and 1218 ps | 1217 and 1218 ps | 0 and 0 | 0 and 0 | 0.133% |
+| lane tt sample 3 | 1217 and 1217 ps | 1217 and 1217 ps | 0 and 0 | 0 and 0 | 0.000% |
+| lane tt sample 4 | 1216 and 1217 ps | 1216 and 1217 ps | 0 and 0 | 0 and 0 | 0.000% |
+| lane tt sample 5 | 1217 and 1217 ps | 1217 and 1217 ps | 0 and 1 | 0 and 1 | 0.000% |
+| lane tt sample 6 | 1217 and 1217 ps | 1217 and 1217 ps | 1 and 0 | 1 and 0 | 0.000% |
+| lane tt sample 7 | 1217 and 1218 ps | 1217 and 1218 ps | 0 and 0 | 0 and 0 | 0.114% |
+| lane tt sample 8 | 1217 and 1217 ps | 1217 and 1217 ps | 0 and 0 | 0 and 0 | 0.000% |
+| lane tt sample 9 | 1217 and 1218 ps | 1217 and 1218 ps | 0 and 0 | 0 and 0 | 0.000% |
+| lane tt sample 10 | 1217 and 1217 ps | 1217 and 1217 ps | 0 and 0 | 0 and 0 | 0.000% |
+| lane12g5 tt | 1119 and 1120 ps | 1119 and 1120 ps | 8 and 10 | 8 and 10 | 0.000% |
+
+The 30 passes took 4,394 s of ngspice CPU by the bench's log, and the whole `signoff sim` took 4,412 s of user and system CPU under `/usr/bin/time -v`, with two to six other single-threaded simulations on the 8-core machine. The lane's share of CI stays well above the 2,000 s that a 6,000 s budget leaves it. It scales with the number of transistor evaluations, so the levers that remain lie outside the bench, in the size of the extracted txcore or in the phase and start-offset measurements that turn 0.1 mV into a picosecond.
