@@ -117,4 +117,11 @@ The bench at fdf918b ran every context with `signoff sim signoff/sawdex.toml lan
 | lane tt sample 10 | 1217 and 1217 ps | 1217 and 1217 ps | 0 and 0 | 0 and 0 | 0.000% |
 | lane12g5 tt | 1119 and 1120 ps | 1119 and 1120 ps | 8 and 10 | 8 and 10 | 0.000% |
 
-The 30 passes took 4,394 s of ngspice CPU by the bench's log, and the whole `signoff sim` took 4,412 s of user and system CPU under `/usr/bin/time -v`, with two to six other single-threaded simulations on the 8-core machine. The lane's share of CI stays well above the 2,000 s that a 6,000 s budget leaves it. It scales with the number of transistor evaluations, so the levers that remain lie outside the bench, in the size of the extracted txcore or in the phase and start-offset measurements that turn 0.1 mV into a picosecond.
+The whole-run CPU was measured with `/usr/bin/time -v` on `signoff sim signoff/sawdex.toml lane lane12g5 -j 2`, user and system time of all children.
+
+| Bench | Folder | User and system CPU | Wall time | Other load on the 8 cores |
+|---|---|---|---|---|
+| 2438e38 (sparse solver) | build/signoff/before | 4,516 s | 39 min 39 s | about 2 |
+| fdf918b (KLU) | build/signoff/cand3 | 4,412 s | 38 min 39 s | 2 to 6 |
+
+The two runs were not back to back, and the KLU run shared the machine with more simulations, which raises the CPU time of each pass. The back-to-back pair at ss_hot (189 s and 168 s) and the pair at tt (171 s and 158 s) put the saving at 7% to 11% a pass, so about 400 s over the 15 runs. The lane then takes about 4,100 s on an idle machine, far above the 2,000 s that a 6,000 s CI budget leaves it. The cost follows the number of transistor evaluations. The levers that remain lie outside this bench, in the size of the extracted txcore, or in the eye phase and the start offset, which move by a picosecond and up to 14% when one sample changes by 0.1 mV.
