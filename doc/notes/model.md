@@ -22,7 +22,7 @@ The slicer model passes its input through one pole of unity gain, the preamplifi
     level(0) = preamp(read) +/- memory - threshold
     level(t + step) = level(t) x (1 + step / regeneration) + preamp(read + t + step) - preamp(read + t)
 
-The preamplifier's changes after the read are weighed down by the growth, so they can overturn only a small held level, as the transistor latch slid through zero on the lone bit of mismatch sample 5. The decision is made 40 ps after the read. The threshold is slicer_offset plus two plusargs in mV, `+threshold_mv` for every slicer and `+threshold_END_PHASE_mv` for one (such as `+threshold_far_even_mv`). The 40 ps window is fixed in the model and in the fit (FOLLOW in the latch code), and a regeneration of 0 turns the following off.
+The model reads the history one 2 ps tick later than the fit's latch code (python/sawdex/latch.py), so on one 130-bit run at tt they decided 2 of 65 bits differently, both within 0.6 mV of the threshold. This was found by a hand check outside CI and is not mended yet. The preamplifier's changes after the read are weighed down by the growth, so they can overturn only a small held level, as the transistor latch slid through zero on the lone bit of mismatch sample 5. The decision is made 40 ps after the read. The threshold is slicer_offset plus two plusargs in mV, `+threshold_mv` for every slicer and `+threshold_END_PHASE_mv` for one (such as `+threshold_far_even_mv`). The 40 ps window is fixed in the model and in the fit (FOLLOW in the latch code), and a regeneration of 0 turns the following off.
 
 Each parameter comes from a run of the receive amplifier with its gates at vcm driving both slicers, as in the lane end:
 
