@@ -120,8 +120,8 @@ def clock_source(name, node, first_fall, half, vdd, invert):
             f"r{name} {name}s {node} {SOURCE_OHMS}\n")
 
 
-def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED, options=""):
-    """The lane transient: both ends, the line, sources and what is saved (options add to the header's)."""
+def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED):
+    """The lane transient: both ends, the line, sources and what is saved."""
     sent = sent or {"near": bits, "far": received_bits(bits)["near"]}
     start = LEAD_BITS * period
     text = [f"* lane at {1 / period / 1e9:g} Gb/s",
@@ -141,8 +141,7 @@ def deck(bits, period, stop, falls, vdd, sent=None, saved=SAVED, options=""):
         for port in ("rxep", "rxen", "rxop", "rxon"):
             text.append(f"c{end}{port} {end}_{port} 0 10f")
     text.append("xline pinnearp pinnearn pinfarp pinfarn 0 line")
-    if options:
-        text.append(f".options {options}")
+    text.append(f".options {LANE_OPTIONS}")
     text.append(".control")
     text.append("set wr_singlescale\nset wr_vecnames")
     text.append(f"save {' '.join(saved)}")
@@ -181,12 +180,11 @@ def simulate(name, text, folder, stop, saved=SAVED):
     return record
 
 
-def search_eyes(folder, bits, period, stop, vdd, options=""):
+def search_eyes(folder, bits, period, stop, vdd):
     """Pass 1: each end's eye at the receive amplifier with the clocks at an arbitrary phase."""
     received = received_bits(bits)
     saved = [f"v(x{end}.{side})" for end in ENDS for side in ("outp", "outn")]
-    text, start = deck(bits, period, stop, {"near": 0.0, "far": 0.0}, vdd, saved=saved,
-                       options=options)
+    text, start = deck(bits, period, stop, {"near": 0.0, "far": 0.0}, vdd, saved=saved)
     record = simulate("eye_pass", text, folder, stop, saved=saved)
     eyes = {}
     for end in ENDS:
@@ -195,14 +193,14 @@ def search_eyes(folder, bits, period, stop, vdd, options=""):
     return eyes
 
 
-def count_errors(folder, bits, period, stop, vdd, eyes, options=""):
+def count_errors(folder, bits, period, stop, vdd, eyes):
     """Pass 2: eyes, start offsets, errors and power with each end's clocks at its eye centre."""
 
     # A latch holds its input as it was one tracking delay before the clock crossing (40 to 47 ps
     # on the slicer bench), so the crossing is set that much after the eye centre, where a
     # recovered clock would settle.
     falls = {end: eyes[end].first_sample + APERTURE for end in ENDS}
-    text, start = deck(bits, period, stop, falls, vdd, options=options)
+    text, start = deck(bits, period, stop, falls, vdd)
     record = simulate("error_pass", text, folder, stop)
     return read_counted(record, bits, period, start, vdd, eyes)
 
@@ -251,7 +249,7 @@ def main():
 
     # find each end's eye centre with the clocks at an arbitrary phase
     print(f"pass 1: {len(bits)} bits at {args.rate / 1e9:g} Gb/s, eye search", flush=True)
-    eyes = search_eyes(folder, bits, period, stop, vdd, options=LANE_OPTIONS)
+    eyes = search_eyes(folder, bits, period, stop, vdd)
     for end in ENDS:
         print(f"{end} end: eye {eyes[end].height * 1e3:.1f} mV, {eyes[end].width:.3f} UI, "
               f"first bit centred at {eyes[end].first_sample * 1e12:.1f} ps", flush=True)
@@ -259,7 +257,7 @@ def main():
     # clock the slicers at the eye centres and count every bit
     # Placing the clocks from the first pass stands in for the clock recovery that the lane does not have.
     print("pass 2: slicers clocked at the eye centres found in pass 1, in place of clock recovery", flush=True)
-    result, power = count_errors(folder, bits, period, stop, vdd, eyes, options=LANE_OPTIONS)
+    result, power = count_errors(folder, bits, period, stop, vdd, eyes)
     for end in ENDS:
         final = result[end]["eye"]
         print(f"{end} end: eye {final.height * 1e3:.1f} mV, {final.width:.3f} UI; "

@@ -296,20 +296,17 @@ def aperture_steps():
     return tests + early, tests[-1] + 2 * cycle
 
 
-def slicer_steps(folder):
-    """Decisions of both slicers on steps swept across the even slicer's crossing, with the input they saw."""
-    steps, stop = aperture_steps()
-    level = -APERTURE_LEVEL
-    points = [(0.0, level)]
-    for at in steps:
-        points += [(at, level), (at + STEP, -level)]
-        level = -level
+def slicer_transient(folder, name, title, points, stop, period=PERIOD):
+    """Both slicers driven from the receive amplifier's outputs through a differential PWL input.
+
+    Returns the record and the input on the STEP grid.
+    """
     source = " ".join(f"{at:.5e} {volts / 2:.5f}" for at, volts in points)
-    text = deck_head("slicer step run") + f"""
-* receive amplifier with its gates at vcm, whose outputs drive the slicers through the steps
+    text = deck_head(title, period) + f"""
+* receive amplifier with its gates at vcm, whose outputs drive the slicers through the input
 xamp vdd 0 vbrx vcm vcm vcm vcm ampp ampn rx_amp
-vstepp inp ampp pwl({source})
-vstepn ampn inn pwl({source})
+vinp inp ampp pwl({source})
+vinn ampn inn pwl({source})
 
 * slicers as in the lane end
 {slicers("inp", "inn")}
@@ -318,15 +315,26 @@ set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
 tran 1p {stop:.4e} 0 2p
-wrdata slicer_steps.dat v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
+wrdata {name}.dat v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
 .endc
 .end
 """
-    lane.ngspice("slicer_steps", text, folder)
-    record = wrdata.read(folder / "slicer_steps.dat",
+    lane.ngspice(name, text, folder)
+    record = wrdata.read(folder / f"{name}.dat",
                          ["time", "v(inp)", "v(inn)", "v(rxep)", "v(rxen)", "v(rxop)", "v(rxon)"])
     grid = np.arange(0.0, record["time"][-1], STEP)
-    into = np.interp(grid, record["time"], record["v(inp)"] - record["v(inn)"])
+    return record, grid, np.interp(grid, record["time"], record["v(inp)"] - record["v(inn)"])
+
+
+def slicer_steps(folder):
+    """Decisions of both slicers on steps swept across the even slicer's crossing, with the input they saw."""
+    steps, stop = aperture_steps()
+    level = -APERTURE_LEVEL
+    points = [(0.0, level)]
+    for at in steps:
+        points += [(at, level), (at + STEP, -level)]
+        level = -level
+    record, grid, into = slicer_transient(folder, "slicer_steps", "slicer step run", points, stop)
 
     # read both slicers' decisions after the settling cycles, each with the decision it held before
     runs = []
@@ -368,29 +376,8 @@ def slicer_toggle(folder, period):
     points = [(0.0, levels[0])]
     for index, at in enumerate(edges):
         points += [(at - TOGGLE_EDGE / 2, levels[index]), (at + TOGGLE_EDGE / 2, levels[index + 1])]
-    source = " ".join(f"{at:.5e} {volts / 2:.5f}" for at, volts in points)
-    text = deck_head(f"slicer toggle run at {period * 1e12:.0f} ps a bit", period) + f"""
-* receive amplifier with its gates at vcm, whose outputs drive the slicers through the bits
-xamp vdd 0 vbrx vcm vcm vcm vcm ampp ampn rx_amp
-vbitp inp ampp pwl({source})
-vbitn ampn inn pwl({source})
-
-* slicers as in the lane end
-{slicers("inp", "inn")}
-.control
-set wr_singlescale
-set wr_vecnames
-save v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
-tran 1p {stop:.4e} 0 2p
-wrdata {name}.dat v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
-.endc
-.end
-"""
-    lane.ngspice(name, text, folder)
-    record = wrdata.read(folder / f"{name}.dat",
-                         ["time", "v(inp)", "v(inn)", "v(rxep)", "v(rxen)", "v(rxop)", "v(rxon)"])
-    grid = np.arange(0.0, record["time"][-1], STEP)
-    into = np.interp(grid, record["time"], record["v(inp)"] - record["v(inn)"])
+    record, grid, into = slicer_transient(folder, name, f"slicer toggle run at {period * 1e12:.0f} ps a bit",
+                                          points, stop, period)
 
     # read each slicer's decisions late in its hold, after the settling bits
     runs = []
@@ -401,6 +388,18 @@ wrdata {name}.dat v(inp) v(inn) v(rxep) v(rxen) v(rxop) v(rxon)
         keep = chosen >= TOGGLE_SETTLE
         runs.append((grid, into, times[keep], held[keep], bool(held[~keep][-1])))
     return runs
+
+
+def bisect_shift(fails, limit, steps):
+    """The largest passing and smallest failing shift, bisected from zero and a failing limit."""
+    passing, failing = 0.0, limit
+    for _ in range(steps):
+        middle = (passing + failing) / 2
+        if fails(middle):
+            failing = middle
+        else:
+            passing = middle
+    return passing, failing
 
 
 def write_parameters(path, corner, scalars, vectors):

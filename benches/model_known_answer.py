@@ -109,20 +109,16 @@ def probe(samples):
         print(f"{folder.name}: not a known-answer sample, so the lane is not run here")
         return
     bits = lane.pattern()
-    received = lane.received_bits(bits)
     stop = lane.record_stop(len(bits), PERIOD)
     saved = lane.SAVED + INNER
 
     # find each end's eye centre as the lane bench does, then clock the slicers there
     print(f"{folder.name}: pass 1, eye search", flush=True)
-    text, start = lane.deck(bits, PERIOD, stop, {"near": 0.0, "far": 0.0}, vdd)
-    record = lane.simulate("eye_pass", text, folder, stop)
-    eyes = {end: eye.measure(record["time"], slicer_input(record, end), PERIOD, start, received[end])
-            for end in lane.ENDS}
+    eyes = lane.search_eyes(folder, bits, PERIOD, stop, vdd)
     falls = {end: eyes[end].first_sample + lane.APERTURE for end in lane.ENDS}
     print(f"{folder.name}: pass 2, slicers clocked at the eye centres, inner nodes saved", flush=True)
-    text, start = lane.deck(bits, PERIOD, stop, falls, vdd, saved=saved)
-    record = lane.simulate("error_pass", text, folder, stop, saved=saved)
+    text, _ = lane.deck(bits, PERIOD, stop, falls, vdd, saved=saved)
+    lane.simulate("error_pass", text, folder, stop, saved=saved)
 
     (folder / "falls.json").write_text(json.dumps({end: falls[end] for end in lane.ENDS}) + "\n")
     analyse(folder)
@@ -188,15 +184,9 @@ def missing_shift(simulator, parameters, bits, falls, extra, end, phase, index, 
         arguments = others + [f"{key}{shift + sign * further * 1e3:.4f}"]
         return index in model_errors(simulator, WORK, parameters, bits, "bisect", falls, arguments)[end]
 
-    passing, failing = 0.0, MISSING_LIMIT
-    if not wrong(failing):
+    if not wrong(MISSING_LIMIT):
         raise RuntimeError(f"{end} bit {index} is decided rightly even {MISSING_LIMIT * 1e3:g} mV further")
-    for _ in range(MISSING_STEPS):
-        middle = (passing + failing) / 2
-        if wrong(middle):
-            failing = middle
-        else:
-            passing = middle
+    _, failing = model.bisect_shift(wrong, MISSING_LIMIT, MISSING_STEPS)
     return sign * failing * 1e3
 
 

@@ -124,13 +124,7 @@ def corner_record(simulator, corner, near):
             continue
         if shifted(MARGIN_LIMIT) == 0:
             raise RuntimeError(f"{corner}: a shift of {MARGIN_LIMIT * 1e3:g} mV {name} makes no error")
-        passing, failing = 0.0, MARGIN_LIMIT
-        for _ in range(MARGIN_STEPS):
-            middle = (passing + failing) / 2
-            if shifted(middle):
-                failing = middle
-            else:
-                passing = middle
+        passing, _ = model.bisect_shift(shifted, MARGIN_LIMIT, MARGIN_STEPS)
         print(f"{corner}: no error with the threshold up to {passing * 1e3:.1f} mV {name}", flush=True)
         result["margins"].append(passing)
     return result

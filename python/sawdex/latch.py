@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import pulse
+
 
 @dataclass(frozen=True)
 class Latch:
@@ -36,15 +38,10 @@ class Follower:
 
 
 def _grid(time, volts):
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.size < 3 or time.shape != volts.shape:
-        raise ValueError("the waveform is empty or its time and voltage differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise ValueError("the waveform holds values that are not finite")
+    time, volts = pulse.waveform(time, volts)
     steps = np.diff(time)
-    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
-        raise ValueError("the waveform must lie on a uniform rising time grid")
+    if time.size < 3 or np.ptp(steps) > 1e-6 * steps.mean():
+        raise ValueError("the waveform must lie on a uniform rising time grid of three points or more")
     return time, volts, float(steps.mean())
 
 

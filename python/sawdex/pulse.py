@@ -19,7 +19,8 @@ class Cursors:
     tail: float          # sum from TAIL_FIRST to TAIL_LAST bits after the peak, as a share of the cursor
 
 
-def _check(time, volts):
+def waveform(time, volts):
+    """A waveform as float arrays, refused unless finite, of equal length and rising in time."""
     time = np.asarray(time, dtype=float)
     volts = np.asarray(volts, dtype=float)
     if time.ndim != 1 or time.size < 2 or time.shape != volts.shape:
@@ -33,7 +34,7 @@ def _check(time, volts):
 
 def one_bit(time, step, period):
     """Pulse of one bit from a step response, the step less itself one period later."""
-    time, step = _check(time, step)
+    time, step = waveform(time, step)
     if not (math.isfinite(period) and period > 0):
         raise ValueError("the period must be positive")
     if time[-1] - time[0] <= period:
@@ -46,7 +47,7 @@ def one_bit(time, step, period):
 
 def cursors(time, pulse, period, tail_last=TAIL_LAST):
     """Cursor of a pulse at its largest excursion, its neighbours one bit away and its tail."""
-    time, pulse = _check(time, pulse)
+    time, pulse = waveform(time, pulse)
     if not (math.isfinite(period) and period > 0):
         raise ValueError("the period must be positive")
 

@@ -51,7 +51,7 @@ The bench keeps 43 ps, which the slicer bench measures, rather than a value chos
 
 CI runs the lane 15 times (four corners, ten mismatch samples at tt and the 12.5 Gb/s stretch row), and each run is two transients of about 14.5 ns with both ends on the extracted core. In the reference run of 2438e38 described below, the 30 passes took 5,795 s by the wall times in the bench's log, on an 8-core machine shared with other simulations. More than half of a transient's CPU goes to evaluating the 862 PSP103 transistors of the two ends, 386 of them in each txcore because it is extracted finger by finger. The rest goes to the matrix and to ngspice itself. A pass costs about 18 ms per timepoint, and the deck's 2 ps step limit, together with the short steps after every source corner, sets about 65 timepoints per bit.
 
-The bench now solves both passes with KLU (`.options klu`) at the header's tolerances and saves only the four receive-amplifier outputs in the eye search. KLU takes the same timepoints as the default sparse solver, and at tt the two second-pass records differ by at most 41 nV. Every phase and error count stays as it was. The near-end start offsets of samples 2 and 7 move by 0.13% and 0.11%, and every other figure by less than 0.01%.
+Every deck that the bench's `deck` function writes now solves with KLU (`.options klu`) at the header's tolerances, the two lane passes and the model bench's step and transistor runs among them and saves only the four receive-amplifier outputs in the eye search. With KLU, the model_fit run at tt (`signoff sim signoff/sawdex.toml model_fit --corner tt -j 2`, txcore extracted, on the idle machine) gave the same fit to the last printed digit, with its step pair taking 35 and 41 s of CPU against 52 and 54 s in the CI run of 78f4c9a. KLU takes the same timepoints as the default sparse solver, and at tt the two second-pass records differ by at most 41 nV. Every phase and error count stays as it was. The near-end start offsets of samples 2 and 7 move by 0.13% and 0.11%, and every other figure by less than 0.01%.
 
 You can follow the CPU time of each pass in the bench's log, which prints it after the wall time (`error_pass: ngspice took 154 s, 154 s of CPU`).
 
