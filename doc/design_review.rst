@@ -413,8 +413,9 @@ say otherwise.
        seconds of its children. The lane solves both passes with KLU, which
        takes the same timepoints and moves no phase or error count, and
        saves only what the eye search reads. Back to back on an idle 8-core
-       machine, 89c1bd0 took 7,292 CPU seconds and 78f4c9a 7,642, so CI is
-       still 1,642 s over its 6,000 s. Looser tolerances, longer steps and a
+       machine, 89c1bd0 took 7,292 CPU seconds and 78f4c9a 7,642. With KLU
+       in the model bench's runs too, ded0843 took 6,951, so CI is still
+       951 s over its 6,000 s. Looser tolerances, longer steps and a
        cheaper eye search each moved the start offset by more than 1% or the
        eye phase by up to 4 ps, and were not kept. The budget stays open in
        ``signoff/pending``.

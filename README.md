@@ -100,7 +100,7 @@ The coil model has no process corner, so each corner moves only its temperature.
 - The receive amplifier's bandwidth with both slicers as load is 4.3 to 4.9 GHz against the plan's 7 GHz.
 - The 12.5 Gb/s stretch row makes 18 errors at tt.
 - At ss, 1.08 V, 100 C with bcs passives (`make crossings`) the bias core's M2 is 45.6 mV above saturation against 50 mV.
-- A clean-clone CI run takes 7,642 CPU seconds on an idle 8-core machine against the budget of 6,000 s (CI notes).
+- A clean-clone CI run of ded0843 takes 6,951 CPU seconds on an idle 8-core machine against the budget of 6,000 s (CI notes).
 - Extraction is capacitance only, so the IR drop along txcore's buses is not simulated.
 - The model has no noise and no dependence on supply or temperature within a run. Mismatch enters it only as slicer thresholds set from outside, and given the offsets of mismatch samples 5 and 6 it misses their errors by 7.0 and 3.5 mV of threshold.
 - The model's voltage margin on PRBS15 (`make model-long`) is 0 mV at every corner, against 19.6 mV of three sigma of the combined receive and slicer offset.
