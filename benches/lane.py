@@ -17,7 +17,8 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 from sawdex import baseline, errors, eye, wrdata  # noqa: E402
 
 EDGE = 20e-12
-CLOCK_EDGE = 25e-12
+# The clock's 25 ps edges are read from 10 to 90%, so the trapezoid ramps over 25 / 0.8 ps.
+CLOCK_EDGE = 25e-12 / 0.8
 SOURCE_OHMS = 50
 DATA_SWING = 0.3
 FAR_AHEAD = 65
@@ -26,6 +27,8 @@ GUARD_BITS = 4
 READ_AFTER = 0.85
 APERTURE = 43e-12
 ENDS = ("near", "far")
+PLACEMENT_TOLERANCE = 0.5e-12
+PLACEMENTS = 4
 
 # KLU in place of ngspice's default sparse solver takes the same timepoints to within 0.1 uV
 # and about a tenth less CPU. Looser tolerances were tried and moved the eye phase by 1 to 4 ps.
@@ -76,13 +79,21 @@ def record_stop(count, period):
 
 def slicer_errors(time_axis, even, odd, centres, bits, period):
     """Bits decided wrongly by the even and odd slicers, each read late in its hold."""
+    return slicer_decisions(time_axis, even, odd, centres, bits, period)[0]
+
+
+def slicer_decisions(time_axis, even, odd, centres, bits, period):
+    """Errors of both slicers, each read late in its hold, and the weakest held level in the right sense."""
     bits = np.asarray(bits)
-    wrong = 0
+    wrong, weakest = 0, np.inf
     for parity, volts in ((0, even), (1, odd)):
         chosen = slice(parity, None, 2)
-        count, _ = errors.count(time_axis, volts, centres[chosen] + READ_AFTER * period, bits[chosen])
+        reads = centres[chosen] + READ_AFTER * period
+        count, _ = errors.count(time_axis, volts, reads, bits[chosen])
         wrong += count
-    return wrong
+        signed = np.interp(reads, time_axis, volts) * np.where(bits[chosen] == 1, 1.0, -1.0)
+        weakest = min(weakest, float(signed.min()))
+    return wrong, weakest
 
 
 def received_bits(bits):
@@ -193,20 +204,20 @@ def search_eyes(folder, bits, period, stop, vdd):
     return eyes
 
 
-def count_errors(folder, bits, period, stop, vdd, eyes):
-    """Pass 2: eyes, start offsets, errors and power with each end's clocks at its eye centre."""
+def counted_pass(name, folder, bits, period, stop, vdd, centres):
+    """One counted pass with each end's clocks one tracking delay after the given eye centres."""
 
     # A latch holds its input as it was one tracking delay before the clock crossing (40 to 47 ps
     # on the slicer bench), so the crossing is set that much after the eye centre, where a
     # recovered clock would settle.
-    falls = {end: eyes[end].first_sample + APERTURE for end in ENDS}
+    falls = {end: centres[end] + APERTURE for end in ENDS}
     text, start = deck(bits, period, stop, falls, vdd)
-    record = simulate("error_pass", text, folder, stop)
-    return read_counted(record, bits, period, start, vdd, eyes)
+    record = simulate(name, text, folder, stop)
+    return read_counted(record, bits, period, start, vdd, centres)
 
 
-def read_counted(record, bits, period, start, vdd, eyes):
-    """Each end's eye, start offset and errors, and the near end's power, from a pass 2 record."""
+def read_counted(record, bits, period, start, vdd, centres):
+    """Each end's eye, start offset, errors and weakest decision, and the near end's power, from a counted record."""
     received = received_bits(bits)
     time_axis = record["time"]
 
@@ -218,12 +229,13 @@ def read_counted(record, bits, period, start, vdd, eyes):
         offset = baseline.start_offset(time_axis, volts, final.sample_times(len(bits)), received[end], period)
         result[end].update(eye=final, offset=offset)
 
-    # count every bit at the clocks placed from pass 1
+    # count every bit at the clocks placed from the given centres
     for end in ENDS:
-        centres = eyes[end].sample_times(len(bits)) + APERTURE
+        falls = centres[end] + period * np.arange(len(bits)) + APERTURE
         even = record[f"v({end}_rxep)"] - record[f"v({end}_rxen)"]
         odd = record[f"v({end}_rxop)"] - record[f"v({end}_rxon)"]
-        result[end]["errors"] = slicer_errors(time_axis, even, odd, centres, received[end], period)
+        wrong, weakest = slicer_decisions(time_axis, even, odd, falls, received[end], period)
+        result[end].update(errors=wrong, weakest=weakest)
 
     # power of the near end over the pattern
     supply = -record["i(vddnear)"]
@@ -232,6 +244,37 @@ def read_counted(record, bits, period, start, vdd, eyes):
     charge = np.sum((amps[1:] + amps[:-1]) / 2 * np.diff(times))
     power = vdd * charge / (times[-1] - times[0])
     return result, power
+
+
+def place_clocks(folder, bits, period, stop, vdd, eyes):
+    """Counted passes, each clocked from the eye centres that the pass before it measured, until they stay put.
+
+    Returns every counted pass in order and the passes that the placement settled on: the last one
+    alone when its centres lie within the tolerance of its clocks, or every pass of a cycle when the
+    centres return to an earlier placement.
+    """
+    centres = {end: eyes[end].first_sample for end in ENDS}
+    placed = [centres]
+    passes = []
+    for number in range(PLACEMENTS):
+        result, power = counted_pass(f"error_pass{'' if number == 0 else number + 1}", folder, bits, period,
+                                     stop, vdd, centres)
+        passes.append((centres, result, power))
+        measured = {end: result[end]["eye"].first_sample for end in ENDS}
+        for end in ENDS:
+            print(f"counted pass {number + 1}, {end} end: clocked for {centres[end] * 1e12:.1f} ps, centre "
+                  f"measured at {measured[end] * 1e12:.1f} ps, {result[end]['errors']} errors, weakest decision "
+                  f"{result[end]['weakest'] * 1e3:+.1f} mV", flush=True)
+        if all(abs(measured[end] - centres[end]) <= PLACEMENT_TOLERANCE for end in ENDS):
+            return passes, passes[-1:]
+        for index, earlier in enumerate(placed):
+            if all(abs(measured[end] - earlier[end]) <= PLACEMENT_TOLERANCE for end in ENDS):
+                print(f"the centres return to the placement of counted pass {index + 1}, so the passes "
+                      f"from there on form a cycle and each counts", flush=True)
+                return passes, passes[index:]
+        centres = measured
+        placed.append(centres)
+    raise RuntimeError(f"the eye centres still moved after {PLACEMENTS} counted passes")
 
 
 def main():
@@ -254,18 +297,24 @@ def main():
         print(f"{end} end: eye {eyes[end].height * 1e3:.1f} mV, {eyes[end].width:.3f} UI, "
               f"first bit centred at {eyes[end].first_sample * 1e12:.1f} ps", flush=True)
 
-    # clock the slicers at the eye centres and count every bit
-    # Placing the clocks from the first pass stands in for the clock recovery that the lane does not have.
-    print("pass 2: slicers clocked at the eye centres found in pass 1, in place of clock recovery", flush=True)
-    result, power = count_errors(folder, bits, period, stop, vdd, eyes)
+    # clock the slicers from the first pass's centres, then again from each counted pass's own centres
+    # Placing the clocks from the lane's own eyes stands in for the clock recovery that the lane does not have.
+    print("counted passes: slicers clocked one tracking delay after the eye centres, in place of clock recovery, "
+          "until the centres that a pass measures are where its clocks sit", flush=True)
+    passes, settled = place_clocks(folder, bits, period, stop, vdd, eyes)
+    _, first, _ = passes[0]
+    _, result, power = settled[-1]
     for end in ENDS:
         final = result[end]["eye"]
         print(f"{end} end: eye {final.height * 1e3:.1f} mV, {final.width:.3f} UI; "
               f"{result[end]['offset'] * 1e3:+.2f} mV from the settled level before the first far-end bit", flush=True)
     for end in ENDS:
-        print(f"{end} end: {result[end]['errors']} errors in {len(bits)} bits", flush=True)
+        print(f"{end} end: {first[end]['errors']} errors in {len(bits)} bits with the clocks from the eye search, "
+              f"{max(found[end]['errors'] for _, found, _ in settled)} with the clocks placed from the counted "
+              f"pass's own centres", flush=True)
 
-    print(f"errors = {sum(result[end]['errors'] for end in ENDS)}")
+    print(f"errors = {sum(first[end]['errors'] for end in ENDS)}")
+    print(f"errors_placed = {max(sum(found[end]['errors'] for end in ENDS) for _, found, _ in settled)}")
     print(f"eye_height_mv = {min(result[end]['eye'].height for end in ENDS) * 1e3:.2f}")
     print(f"eye_width_ui = {min(result[end]['eye'].width for end in ENDS):.4f}")
     print(f"start_offset_mv = {max(abs(result[end]['offset']) for end in ENDS) * 1e3:.2f}")
