@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup pattern layout rules test pytest signoff crossings lane line model model-parameters model-long model-known-answer plots clean
+.PHONY: all setup pattern layout rules test pytest signoff crossings placement lane line model model-parameters model-long model-known-answer plots clean
 
 all: pattern layout
 
@@ -80,6 +80,10 @@ test: pytest rules signoff
 # run the block benches and the lane at the crossings of the ranges, outside CI
 crossings: layout
 	signoff sim benches/crossings.toml tx driver rxamp coupling bias slicer port lane --samples 0
+
+# run the lane with the clocks 10 ps either side of the placement rule at every corner, outside CI
+placement: layout
+	signoff sim benches/placement.toml lane_early lane_late --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2
 
 # redraw the datasheet plots from fresh lane runs at tt and ss_hot, and port and model runs at tt
 plots: layout

@@ -49,6 +49,7 @@ PULSE_SAVED = [f"v({node})" for end in lane.ENDS for node in (
 
 def deck_head(title, period=PERIOD):
     """Title, models and cells, then supplies, bias and the half-rate clocks, clkp falling one bit in."""
+    edge = lane.CLOCK_EDGE
     return f"""* {title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -57,8 +58,8 @@ def deck_head(title, period=PERIOD):
 vdd vdd 0 {{vdd}}
 ibias vdd ib 100u
 xbias vdd 0 ib vbn vbrx vcm bias
-vclkp ck 0 pulse({{vdd}} 0 {period - 12.5e-12:.4e} 25p 25p {period - 25e-12:.4e} {2 * period:.4e})
-vclkn ckb 0 pulse(0 {{vdd}} {period - 12.5e-12:.4e} 25p 25p {period - 25e-12:.4e} {2 * period:.4e})
+vclkp ck 0 pulse({{vdd}} 0 {period - edge / 2:.4e} {edge:.4e} {edge:.4e} {period - edge:.4e} {2 * period:.4e})
+vclkn ckb 0 pulse(0 {{vdd}} {period - edge / 2:.4e} {edge:.4e} {edge:.4e} {period - edge:.4e} {2 * period:.4e})
 rclkp ck clkp 50
 rclkn ckb clkn 50
 """

@@ -6,11 +6,11 @@ vamp vdda 0 {vdd}
 ibias vdd ib 100u
 xbias vdd 0 ib vbn vbrx vcm bias
 
-* half-rate clocks, rail to rail with 25 ps edges through 50 ohm
+* half-rate clocks, rail to rail with 25 ps edges (10 to 90%) through 50 ohm
 * The operating point and the AC runs see the first level of each pulse, even slicer
 * tracking and odd slicer holding. The transient sees the running clocks.
-vclkp ck 0 pulse({vdd} 0 87.5p 25p 25p 75p 200p)
-vclkn ckb 0 pulse(0 {vdd} 87.5p 25p 25p 75p 200p)
+vclkp ck 0 pulse({vdd} 0 84.375p 31.25p 31.25p 68.75p 200p)
+vclkn ckb 0 pulse(0 {vdd} 84.375p 31.25p 31.25p 68.75p 200p)
 rclkp ck clkp 50
 rclkn ckb clkn 50
 

@@ -7,11 +7,11 @@ ibias vdd ib 100u
 xbias vdd 0 ib vbn vbrx vcm bias
 .csparam supply={vdd}
 
-* half-rate clock, rail to rail with 25 ps edges through 50 ohm
+* half-rate clock, rail to rail with 25 ps edges (10 to 90%) through 50 ohm
 * clkp falls at 100 ps and every 200 ps after, so the latch under test holds from
 * 100 ps to 200 ps of each period.
-vclkp ckps 0 pulse({vdd} 0 87.5p 25p 25p 75p 200p)
-vclkn ckns 0 pulse(0 {vdd} 87.5p 25p 25p 75p 200p)
+vclkp ckps 0 pulse({vdd} 0 84.375p 31.25p 31.25p 68.75p 200p)
+vclkn ckns 0 pulse(0 {vdd} 84.375p 31.25p 31.25p 68.75p 200p)
 rclkp ckps clkp 50
 rclkn ckns clkn 50
 
@@ -91,8 +91,8 @@ alter voffp dc = $&half
 alter voffn dc = $&half
 
 * hold for 1 ns after 50 mV and read the settled swing, and the swing 90 ps into the hold
-alter @vclkp[pulse] = [ $&supply 0 87.5p 25p 25p 1075p 2000p ]
-alter @vclkn[pulse] = [ 0 $&supply 87.5p 25p 25p 1075p 2000p ]
+alter @vclkp[pulse] = [ $&supply 0 84.375p 31.25p 31.25p 1068.75p 2000p ]
+alter @vclkn[pulse] = [ 0 $&supply 84.375p 31.25p 31.25p 1068.75p 2000p ]
 alter @vstepp[pwl] = [ 0 25m 1n 25m ]
 alter @vstepn[pwl] = [ 0 25m 1n 25m ]
 tran 0.5p 1100p
@@ -105,8 +105,8 @@ let swing_90ps_mv = 1e3 * early
 echo "swing_mv = $&swing_mv"
 echo "swing_90ps_mv = $&swing_90ps_mv"
 destroy all
-alter @vclkp[pulse] = [ $&supply 0 87.5p 25p 25p 75p 200p ]
-alter @vclkn[pulse] = [ 0 $&supply 87.5p 25p 25p 75p 200p ]
+alter @vclkp[pulse] = [ $&supply 0 84.375p 31.25p 31.25p 68.75p 200p ]
+alter @vclkn[pulse] = [ 0 $&supply 84.375p 31.25p 31.25p 68.75p 200p ]
 
 * drive 50 mV for two cycles, then toggle +-20 mV about the offset every cycle
 * The toggle is the smallest eye that the lane must resolve, and each decision follows

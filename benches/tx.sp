@@ -7,9 +7,9 @@
 vdd vdd 0 {vdd}
 ibias vdd ib 100u
 
-* half-rate slicer clocks, rail to rail with 25 ps edges through 50 ohm
-vclkp ck 0 pulse(0 {vdd} 0 25p 25p 75p 200p)
-vclkn ckb 0 pulse({vdd} 0 0 25p 25p 75p 200p)
+* half-rate slicer clocks, rail to rail with 25 ps edges (10 to 90%) through 50 ohm
+vclkp ck 0 pulse(0 {vdd} 0 31.25p 31.25p 68.75p 200p)
+vclkn ckb 0 pulse({vdd} 0 0 31.25p 31.25p 68.75p 200p)
 rclkp ck clkp 50
 rclkn ckb clkn 50
 

@@ -1,11 +1,12 @@
 * CML latch slicer with preamplifier
 .subckt slicer vdd vss inp inn clkp clkn outp outn vbn
 
-* preamplifier loads, about 870 ohm
-* The drop is about 0.43 V at tt. At 1.08 V and 100 C the tail carries only about half
-* its current, and these loads still hold the gain near 2 there.
-xrap vdd ap vss rppd w=3u l=10u
-xran vdd an vss rppd w=3u l=10u
+* preamplifier loads, about 435 ohm
+* They set the preamplifier's pole near 20 ps, so that a bit after a long run reaches the
+* latch nearly as soon as a bit after a toggle. The gain is about 2.4 at tt and 1.55 at
+* 1.08 V and 100 C, where the tail is in triode.
+xrap vdd ap vss rppd w=3u l=5u
+xran vdd an vss rppd w=3u l=5u
 
 * preamplifier pair, 4 um2 a device for the offset, about 40 fF a side at the input
 * At l 0.2 um the halo implant adds less mismatch and less threshold than at 0.13 um,
@@ -13,16 +14,16 @@ xran vdd an vss rppd w=3u l=10u
 xm1 an inp ptail vss sg13_lv_nmos w=20u l=0.2u ng=8
 xm2 ap inn ptail vss sg13_lv_nmos w=20u l=0.2u ng=8
 
-* preamplifier tail, ten fingers of the bias reference for 1 mA
-* At 1.08 V it runs in triode with about 70 mV across it, because the pair needs about
-* 0.5 V of Vgs at the bottom of the input range. The higher loads make up the gain.
-xm3 ptail vbn vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+* preamplifier tail, twenty fingers of the bias reference for 2 mA
+* At 1.08 V and 100 C it runs in triode with about 50 mV across it and passes about
+* 0.85 mA, because the pair needs about 0.5 V of Vgs at the bottom of the input range.
+xm3 ptail vbn vss vss sg13_lv_nmos w=200u l=0.5u ng=20
 
 * preamplifier neutralization, each input to its in-phase output
-* Slightly larger than the pair's gate-drain overlap, because the higher gain left
-* 1 to 2 fF of Miller capacitance at the input.
-xc1 inp ap cap_cmim w=2.8u l=2.8u
-xc2 inn an cap_cmim w=2.8u l=2.8u
+* About 14 fF, above the pair's gate-drain overlap, which also cancels most of the Miller
+* capacitance at the input and halves the kickback of a full reversal at tt.
+xc1 inp ap cap_cmim w=3.1u l=3.1u
+xc2 inn an cap_cmim w=3.1u l=3.1u
 
 * latch loads, about 360 ohm
 xrp vdd outp vss rppd w=3u l=3.6u
@@ -59,9 +60,9 @@ xm9 outp outn latch vss sg13_lv_nmos w=28u l=0.13u ng=8
 xm10 track clkp vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 xm11 latch clkn vss vss sg13_lv_nmos w=64u l=0.13u ng=8
 
-* estimated wiring, with 1.6 fF a side for the bottom plates of the neutralization caps
-cwireap ap vss 2.6f
-cwirean an vss 2.6f
+* estimated wiring, with 1.9 fF a side for the bottom plates of the neutralization caps
+cwireap ap vss 2.9f
+cwirean an vss 2.9f
 cwirep outp vss 4f
 cwiren outn vss 4f
 .ends slicer
