@@ -202,8 +202,8 @@ while case < 3
   let case = case + 1
 end
 
-* read the delay from the latch input to its output while tracking, at the middle common mode
-* The latch holds its input as it was about this long before the clock crossing.
+* read the small-signal delay from the latch input to its output while tracking, at the middle common mode
+* A large step, such as a bit after a long run, is taken earlier than this before the clock crossing.
 alter vcm dc = $amp_cm
 ac lin 3 2.4g 2.6g
 let angle = phase((v(outp) - v(outn)) / (v(inp) - v(inn)))

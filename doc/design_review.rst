@@ -228,9 +228,9 @@ inside the ranges.
      - moderate
      - The preamplifier's loads went from 650 to 870 ohm, which holds its
        gain near 1.9 with the tail in triode, and the latch pair and hold
-       clock device were widened. The decision now takes 83.5 ps at that
-       crossing and 78.5 to 83 ps over 30 mismatch samples at ss_hot. The
-       offset sigma at tt fell to 4.45 mV.
+       clock device were widened. The decision then took 83.5 ps at that
+       crossing and 78.5 to 83 ps over 30 mismatch samples at ss_hot, and
+       the offset sigma at tt fell to 4.45 mV.
      - slicer bench at every corner, and at the crossing ss_hot_bcs of
        ``make crossings``
    * - rx_saturation is 45.6 mV at ss, 1.08 V, 100 C with bcs passives, on
@@ -421,3 +421,21 @@ say otherwise.
        ``signoff/pending``.
      - ``.ci/run``, which prints its wall time and the CPU seconds of its
        children, and the run-time sections of the CI and lane notes
+
+Review of the clock placement
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Clocked 43 ps after the eye centre that the counted run measures,
+       the lane errs at ss_cold and ss_hot.
+     - serious
+     - Preamplifier pole near 21 ps (435 ohm, 2 mA), clocks 33 ps after the
+       centre.
+     - errors_placed, ``make placement``

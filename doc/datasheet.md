@@ -25,9 +25,9 @@ The pins are those of the subcircuit `sawdex_end` in `cells/sawdex_end.sp`.
 | ibias | in | 100 uA into the pin | bias reference, from a current source to vdd |
 | txp, txn | in | CML, vdd and vdd - 0.3 V, 20 ps edges | transmit data at 10 Gb/s, txp high sends a one |
 | linep, linen | inout | 1.03 V at rest at tt, 400 mVppd differential launch | line pins, 100 ohm differential, with ESD diodes to both rails |
-| clkp, clkn | in | rail to rail, 5 GHz, 25 ps edges | half-rate slicer clocks, complementary |
-| rxep, rxen | out | CML, about 0.47 V of settled swing at ss_hot | even slicer, tracks while clkp is high and holds from its falling edge |
-| rxop, rxon | out | CML, about 0.47 V of settled swing at ss_hot | odd slicer, tracks while clkn is high and holds from its falling edge |
+| clkp, clkn | in | rail to rail, 5 GHz, 25 ps edges from 10 to 90% | half-rate slicer clocks, complementary |
+| rxep, rxen | out | CML, about 0.84 V of settled differential swing at ss_hot | even slicer, tracks while clkp is high and holds from its falling edge |
+| rxop, rxon | out | CML, about 0.84 V of settled differential swing at ss_hot | odd slicer, tracks while clkn is high and holds from its falling edge |
 
 A one sent by the far end is received as rxep above rxen (or rxop above rxon). The slicer outputs drive about 10 fF each in every bench, so you must buffer them before any long route. The rest level of the pins is the lane's operating point at tt with both drivers balanced, read in the model bench's step run. The slicer swing is the slicer bench's settled hold.
 
@@ -35,7 +35,7 @@ A one sent by the far end is received as rxep above rxen (or rxop above rxon). T
 
 The bias cell takes 100 uA from a current source to vdd. It mirrors this current into the driver and slicer tails from the same finger, and it runs the receive tails from a constant-gm loop whose current follows the rppd sheet resistance, so the receive gain holds over the passive corners. The loop starts on its own once vdd passes about 0.6 V (bias_startup).
 
-The two slicer clocks are complementary rail-to-rail square waves at half the bit rate. Each latch holds its input as it was about one tracking delay (40 to 47 ps) before its clock's falling edge, so you must place that edge about 43 ps after the eye centre. The benches place it from a first pass of the lane in place of clock recovery, which the IP does not contain. Every bench feeds clocks and data through 50 ohm with 20 to 25 ps edges.
+The two slicer clocks are complementary rail-to-rail square waves at half the bit rate, with 25 ps edges from 10 to 90%. You must place each clock's falling edge 25 ps after the eye centre at the slicer input, which is the phase of the largest inner opening there. A bit after a long run is taken earlier than a bit after a toggle, and 25 ps lies in the middle of the placements that decide every bit at the slow corners. With the edge 10 ps earlier or later the lane still makes no error at any corner (`make placement`). The benches place the clocks from the lane's own eye centres in place of clock recovery, which the IP does not contain. Every bench feeds clocks and data through 50 ohm, the data with 20 ps edges.
 
 ## Operating conditions
 
@@ -165,7 +165,7 @@ The logic testbench runs two instances around the lane model at tt and flips six
 - The lane makes one error in 2 of the 10 mismatch samples at tt (errors_mismatch).
 - A silent end held in either data state reflects -10.3 to -10.8 dB of a wave from the far end, against the specification's -13.98 dB (far_reflection).
 - The start offset at tt is just above the own row's 5 mV (start_offset).
-- The receive amplifier's bandwidth with both slicers as load is 4.3 to 4.9 GHz against the plan's 7 GHz.
+- The receive amplifier's bandwidth with both slicers as load is 4.4 to 5.0 GHz against the plan's 7 GHz.
 - The 12.5 Gb/s stretch row makes errors at tt.
 - Extraction is capacitance only, so the IR drop along txcore's buses is not simulated. The coils are a lumped model, not a drawn transformer.
 - The model has no noise and no supply or temperature dependence within a run, and it is fitted at one corner at a time. Mismatch enters it only as slicer thresholds set from outside.

@@ -18,7 +18,13 @@ Magic extracts every finger of txcore as its own transistor, so each end holds a
 
 ## Sampling one tracking delay late
 
-With the new slicer the lane made 2 errors at ss_hot on the extracted core, although the near end's eye was open by 144 mV and 0.615 UI. The latch holds its input as it was about 33 ps (30 to 36 ps over the corners on the slicer bench) before the clock crossing, and the second pass placed the crossing at the eye centre, so it sampled a third of a bit early. The second pass now places the crossing one tracking delay after the eye centre, where a recovered clock would settle, and reads the slicer outputs that much later. With 33 ps the same run made no error, with 139.6 mV and 0.614 UI. The slicer that followed tracks with 40 to 47 ps of delay, and the lane now uses 43 ps, its figure at tt.
+With the new slicer the lane made 2 errors at ss_hot on the extracted core, although the near end's eye was open by 144 mV and 0.615 UI. The latch holds its input as it was about 33 ps (30 to 36 ps over the corners on the slicer bench) before the clock crossing, and the second pass placed the crossing at the eye centre, so it sampled a third of a bit early. The second pass now places the crossing one tracking delay after the eye centre, where a recovered clock would settle, and reads the slicer outputs that much later. With 33 ps the same run made no error, with 139.6 mV and 0.614 UI. The lane now places the crossing 25 ps after the eye centre, in the middle of the placements that decide every bit at the slow corners (slicer notes, The sampling instant moved with the bits before it).
+
+## Clocks placed from a pass at another phase
+
+The bench took each end's eye centre from a first pass whose clocks sat at an arbitrary phase, and clocked the second pass 43 ps after it without looking again. The slicers' kickback reaches the slicer input, so the centre moves with the clock phase. At ss_cold the near end's centre measured in the counted pass lay 1 ps later than in the first pass, and the pass clocked there made an error that the first had not. The bench also ramped its clocks over 25 ps from 0 to 100%, where the datasheet's 25 ps edges are usually read from 10 to 90%.
+
+The counted pass now measures its own eye centres and is repeated, up to four times, until they lie within 0.5 ps of the centres that its clocks were placed from. If the centres return to an earlier placement, every pass of that cycle counts and the worst is printed. errors keeps the first counted pass, and errors_placed the pass that the placement settled on. The clocks ramp over 31.25 ps, which is 25 ps from 10 to 90%. The eye search clocks the slicers 1.7 bits after the line's delay, where earlier runs found the centre, so that the first counted pass usually settles at once. The slicer notes (The sampling instant moved with the bits before it) give the errors that the new row showed and the slicer that mended them.
 
 ## Start offset after the receive changes
 

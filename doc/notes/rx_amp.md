@@ -14,7 +14,7 @@ The stack at 1.08 V is the load drop (0.40 V at tt, up to 0.55 V at ff_hot_low),
 
 ## Results
 
-The figures are from `signoff sim signoff/sawdex.toml rxamp --corner tt,ss_hot,ss_cold,ff_cold --samples 0` and `signoff sim benches/crossings.toml rxamp --corner ff_hot_low,ss_passives_bcs,ff_passives_wcs,ss_high_cold --samples 0`, on the schematic, with the slicers of this tree (about 93 fF a side for both) as load and their clocks running rail to rail. The saturation margin is the least vds - vdsat of every biased device of the amplifier and the bias cell.
+The figures are from `signoff sim signoff/sawdex.toml rxamp --corner tt,ss_hot,ss_cold,ff_cold --samples 0` and `signoff sim benches/crossings.toml rxamp --corner ff_hot_low,ss_passives_bcs,ff_passives_wcs,ss_high_cold --samples 0`, on the schematic, with the slicers of the tree at the time (about 93 fF a side for both) as load and their clocks running rail to rail. With the present slicers (about 85 fF a side for both at tt) the bandwidth is 4.82, 4.67, 4.44 and 5.00 GHz at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/sawdex.toml rxamp` on the working tree after c316347). The saturation margin is the least vds - vdsat of every biased device of the amplifier and the bias cell.
 
 | Corner | Gain | Bandwidth, GHz | Least saturation margin, mV | Input pair margin, mV | Load drop, mV | Output common mode, V | Amplifier current, mA |
 |---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ With the slicers replaced by 60 fF a side (two slicers of about 30 fF each) the 
 
 ## Lane and port
 
-The whole lane was run with this amplifier, the bias cell and the coupling of this tree (`signoff sim signoff/sawdex.toml lane` and the crossings), on the schematic, with the slicers of this tree.
+The whole lane was run with this amplifier, the bias cell and the coupling of this tree (`signoff sim signoff/sawdex.toml lane` and the crossings), on the schematic, with the slicers of the tree at the time.
 
 | Corner | Errors | Eye height, mV | Eye width, UI | Power, mW | Start offset, mV |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ Where the stack has less than about 80 mV of input saturation margin, the inputs
 
 ### Bandwidth, three attempts
 
-The plan's 7 GHz is not reached with the present slicers, and a copy of the bench puts it at 5.1 GHz with two slicers of 30 fF an input.
+The plan's 7 GHz is not reached with the slicers of that time, nor with the present ones, and a copy of the bench puts it at 5.1 GHz with two slicers of 30 fF an input.
 
 | Attempt | Bandwidth at tt | What else moved |
 |---|---|---|
@@ -79,7 +79,7 @@ The plan's 7 GHz is not reached with the present slicers, and a copy of the benc
 | 200 ohm loads, 2 mA tails, 80/0.2 um inputs | 4.95 GHz | gain 1.60 at ff_hot_low |
 | 210 ohm loads, 2 mA tails, 100/0.2 um inputs (kept) | 4.39 GHz | every gain within its row |
 
-The output node carries two input drains a side, and the gain needs about 0.4 V of drop, so the gain-bandwidth product is near 9 GHz with the present slicers. A cascode would lift it, but it does not fit in 1.08 V with the tail and input margins above.
+The output node carries two input drains a side, and the gain needs about 0.4 V of drop, so the gain-bandwidth product is near 9 GHz with the slicers as load. A cascode would lift it, but it does not fit in 1.08 V with the tail and input margins above.
 
 ### Output offset
 
