@@ -31,6 +31,8 @@ The pins are those of the subcircuit `sawdex_end` in `cells/sawdex_end.sp`.
 
 A one sent by the far end is received as rxep above rxen (or rxop above rxon). The slicer outputs drive about 10 fF each in every bench, so you must buffer them before any long route. The rest level of the pins is the lane's operating point at tt with both drivers balanced, read in the model bench's step run. The slicer swing is the slicer bench's settled hold.
 
+Before the first data bit, hold txp and txn at the same level, as the lane bench does at vdd - 0.15 V, or send DC-balanced code such as the pattern logic's start-up comma words (at least 32 after reset). The coupling capacitors then start at the mean of the data. If a driver holds one data state until the data start, that state reaches the far end's receive amplifier through the coupling capacitors as an offset that decays with their time constant, so the far end receives the first bits with errors while the capacitors settle. Any coupling with a corner of at most 50 MHz does the same.
+
 ## Bias and clocks
 
 The bias cell takes 100 uA from a current source to vdd. It mirrors this current into the driver and slicer tails from the same finger, and it runs the receive tails from a constant-gm loop whose current follows the rppd sheet resistance, so the receive gain holds over the passive corners. The loop starts on its own once vdd passes about 0.6 V (bias_startup).
