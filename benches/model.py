@@ -445,7 +445,7 @@ def run_model(simulator, folder, parameters, sent, falls, name, extra=()):
 
 
 def model_lane(folder, parameters, bits):
-    """Find the model's eye centres, clock its slicers one tracking delay after them, as the lane does, and count its errors."""
+    """Find the model's eye centres, clock its slicers lane.APERTURE after them, as the lane does, and count its errors."""
     start = lane.LEAD_BITS * PERIOD
     received = lane.received_bits(bits)
     sent = {"near": bits, "far": received["near"]}

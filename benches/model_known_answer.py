@@ -26,7 +26,7 @@ PROBE = ROOT / "build" / "signoff" / "known_answer"
 NOMINAL = ROOT / "build" / "signoff" / "known_answer_nominal"
 FITTED = ROOT / "build" / "signoff" / "sawdex.sim.model_fit" / "spec" / "model_fit" / "tt"
 WORK = ROOT / "build" / "model_known_answer"
-PREAMP_POLES = np.arange(20e-12, 61e-12, 1e-12)
+PREAMP_POLES = np.arange(5e-12, 61e-12, 1e-12)
 PREAMP_DELAYS = np.arange(0.0, 21e-12, 1e-12)
 TRACK_POLES = np.arange(0.0, 41e-12, 2e-12)
 TRACK_DELAYS = np.arange(0.0, 41e-12, 2e-12)
@@ -101,7 +101,11 @@ def slicer_offsets(grid, record, end, fall, window):
 
 
 def probe(samples):
-    """Run the lane's two passes with the slicers' inner nodes saved, and fit each end's offsets."""
+    """Run the lane's eye search and one counted pass with the slicers' inner nodes saved, and fit each end's offsets.
+
+    The lane bench repeats its counted pass until the centres stay put, so the probe's pass
+    is the lane's own only where analyse finds the centre within lane.PLACEMENT_TOLERANCE.
+    """
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     sample = re.search(r"_sample_(\d+)$", folder.name)
@@ -140,12 +144,14 @@ def analyse(folder):
         grid = np.arange(final.arrival, final.arrival + len(bits) * PERIOD, GRID_STEP)
         window = grid > final.arrival + 8 * PERIOD
         volts = np.interp(grid, record["time"], slicer_input(record, end))
-        result["ends"][end] = {"wrong_bits": wrong, "eye_mv": final.height * 1e3,
+        moved = final.first_sample + lane.APERTURE - falls[end]
+        result["ends"][end] = {"wrong_bits": wrong, "eye_mv": final.height * 1e3, "centre_moved_ps": moved * 1e12,
                                "input_mean_mv": float(np.mean(volts[window])) * 1e3,
                                "slicers": slicer_offsets(grid, record, end, falls[end], window)}
         total += len(wrong)
-        print(f"{end} end: eye {final.height * 1e3:.1f} mV, wrong bits {wrong or 'none'}, "
-              f"input mean {result['ends'][end]['input_mean_mv']:+.3f} mV", flush=True)
+        print(f"{end} end: eye {final.height * 1e3:.1f} mV, centre {moved * 1e12:+.1f} ps from where the clocks "
+              f"expect it, wrong bits {wrong or 'none'}, input mean {result['ends'][end]['input_mean_mv']:+.3f} mV",
+              flush=True)
         for phase, found in result["ends"][end]["slicers"].items():
             print(f"{end} {phase} slicer: preamplifier gain {found['preamp_gain']:.3f}, "
                   f"pole {found['preamp_pole_ps']:.0f} ps, offset {found['preamp_offset_mv']:+.3f} mV "
@@ -336,6 +342,11 @@ def compare(samples, fitted_folder):
         text = ", ".join(f"bit {index} lane {margin:+.1f} mV, model {own_input[(end, phase)]['margins'][index]:+.1f} mV"
                          for index, margin in weakest)
         print(f"  {end} {phase}: {text}")
+
+    # a sample set in which the lane makes no error gives the model nothing to match
+    if not any(wrong for name, result in results.items() if name != "nominal" for wrong in result["lane"].values()):
+        raise SystemExit(f"\nknown answer: the lane makes no error in samples {', '.join(map(str, samples))}, "
+                         "so there is no wrong bit for the model to match")
     missed = [name for name, result in results.items()
               if result["model, own clocks"] != result["lane"] or any(result["model, no offsets"].values())]
     if missed:

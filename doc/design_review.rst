@@ -327,14 +327,11 @@ say otherwise.
        +16.3 mV (+54.6 mV in the nominal run) and slides through zero as it
        keeps following the falling preamplifier output.
      - serious
-     - None yet in the circuit, so errors_mismatch stays open. The model
-       was given the offsets that samples 5 and 6 carry, measured in the lane's
-       own runs of them (receive amplifier -11.17 mV at the far end in sample 5,
-       -10.96 mV at the near end in sample 6). Its second attempt, with the
-       latch's regeneration, needs 7.0 and 3.5 mV more threshold to make those
-       samples' errors (14.1 and 9.0 mV in the first). On the transistors' own
-       slicer input the slicer model places both errors, so the rest of the miss
-       is the model's slicer input, about 11 mV kind on that bit.
+     - The slicer's preamplifier was widened to a pole near 21 ps, and the
+       lane then made no error in any of the 10 samples. Before that, the
+       model given the offsets that samples 5 and 6 carry needed 7.0 and
+       3.5 mV more threshold to make their errors. With no error left in the
+       lane, the known answer has no wrong bit to match.
      - lane bench (errors_mismatch, 10 samples at
        tt), ``make model-known-answer`` as recorded in the model notes
    * - The slicer's preamplifier acts as a gain of 2.89 with one 38 ps pole
@@ -344,15 +341,15 @@ say otherwise.
        of its last decision about 10 mV, and the near end's reflection of
        the far end's own bits -27.8 mV. No row looked at any of these.
      - serious
-     - The model's slicer now has the preamplifier's pole (37.1 ps at tt,
-       43.6 ps at ss_hot), the tracking delay, an aperture, a regeneration and a
-       memory, fitted at every corner. model_fit prints the cursors at the
-       latch's tracking input, with a post-cursor of 20.3% of the cursor at tt
-       and 34.5% at ss_hot at 10 Gb/s. ``make model-long`` sets the voltage
-       margin beside three sigma of the combined offset, 19.6 mV. The margin is
-       0 mV at every corner, with 2 to 90 errors on PRBS15 and no shift. These
-       are printed figures without rows, and the receive path is still to be
-       widened against them.
+     - The model's slicer has the preamplifier's pole, the tracking delay,
+       an aperture, a regeneration and a memory, fitted at every corner.
+       model_fit prints the cursors at the latch's tracking input, and
+       ``make model-long`` sets the voltage margin beside three sigma of the
+       combined offset. With the widened preamplifier the pole is 21.1 ps at
+       tt and 24.8 ps at ss_hot, the post-cursor 13.5% and 26.4% at 10 Gb/s,
+       and the margin 27.0, 5.1, 12.5 and 24.6 mV at tt, ss_hot, ss_cold and
+       ff_cold against 20.7 mV, with no error on PRBS15. These are printed
+       figures without rows.
      - model_fit bench at four corners,
        ``make model-long`` (Long model records)
    * - At 12.5 Gb/s all 18 errors are lone bits whose slicer input was right
@@ -361,7 +358,7 @@ say otherwise.
      - serious
      - None in the circuit, so errors_12g5 stays a stretch figure with 18
        errors. model_fit prints the cursors at 12.5 Gb/s, where the latch's
-       post-cursor is 40.6% of the cursor at tt and 50.6% at ss_hot, and fits
+       post-cursor is 29.1% of the cursor at tt and 37.9% at ss_hot, and fits
        the regeneration on a toggle run at 6.25 GHz clocks as well as at 5 GHz.
      - lane12g5 at tt, model_fit bench at four corners
    * - The far-end pulse at the bridge difference, before the coupling
@@ -371,7 +368,7 @@ say otherwise.
      - moderate
      - None in the circuit yet. model_fit prints the sum of the pulse
        from 2 to 30 UI after the cursor at the bridge difference, -46.5% of the
-       cursor at tt and -45.6 to -48.1% over the corners at 10 Gb/s.
+       cursor at tt and -45.5 to -48.0% over the corners at 10 Gb/s.
      - model_fit bench at four corners
    * - The model's slicer decided ``in > offset`` with an offset fitted on a
        schematic without mismatch (0.000 mV) and had no aperture or memory,
@@ -384,7 +381,7 @@ say otherwise.
        preamplifier's later changes still add to it, keeps a memory of its last
        decision, and takes its threshold from ``+threshold_mv`` and
        ``+threshold_END_PHASE_mv``. Each parameter is fitted at every corner.
-       model_eye still reads 7.18% at tt. ``doc/model_long.md`` is written only
+       model_eye reads 8.03% at tt. ``doc/model_long.md`` is written only
        by ``make model-long`` and committed as it was written.
      - model_fit bench at four corners, model bench at
        tt (model_eye), ``make model-long``, ``make model-known-answer``, and the

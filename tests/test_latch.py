@@ -133,6 +133,20 @@ def test_follower_fit_finds_its_delay_and_extra_term():
     assert fit.offset == pytest.approx(-0.002 / 1.5, rel=1e-6)
 
 
+def test_follower_fit_refuses_a_pole_or_delay_at_the_edge():
+    rng = np.random.default_rng(7)
+    wave = np.repeat(rng.integers(0, 2, 100) * 0.1 - 0.05, int(round(100e-12 / STEP)))[:TIME.size]
+    output = 2.0 * np.interp(TIME - 8e-12, TIME, latch.preamplifier(TIME, wave, 15e-12))
+    with pytest.raises(ValueError, match="pole .* edge"):
+        latch.fit_follower(TIME, wave, output, poles=[20e-12, 30e-12, 40e-12], delays=[0.0, 8e-12, 16e-12])
+    with pytest.raises(ValueError, match="delay .* edge"):
+        latch.fit_follower(TIME, wave, output, poles=[5e-12, 15e-12, 25e-12], delays=[0.0, 4e-12, 6e-12])
+    fit = latch.fit_follower(TIME, wave, output, poles=[5e-12, 15e-12, 25e-12], delays=[0.0, 8e-12, 16e-12])
+    assert (fit.pole, fit.delay) == (15e-12, 8e-12)
+    direct = latch.fit_follower(TIME, wave, 2.0 * wave, poles=[0.0, 10e-12, 20e-12], delays=[0.0, 8e-12])
+    assert (direct.pole, direct.delay) == (0.0, 0.0)
+
+
 def test_refuses_garbled_waveforms():
     with pytest.raises(ValueError, match="uniform"):
         latch.preamplifier([0, 1e-12, 3e-12], [0, 0, 0], POLE)

@@ -173,6 +173,7 @@ def fit_follower(time, volts, output, poles, delays=(0.0,), window=None, extra=N
     """Fit output = gain x (volts through one pole, delayed) + constant + extra regressors, least squares.
 
     The pole and the delay are taken from the given candidates, whichever leaves the least residual.
+    A choice at either end of several candidates is refused, except a pole or delay of zero.
     """
     time, volts, _ = _grid(time, volts)
     output = np.asarray(output, dtype=float)
@@ -198,4 +199,10 @@ def fit_follower(time, volts, output, poles, delays=(0.0,), window=None, extra=N
         raise ValueError("no candidate pole or delay was given")
     if best.gain == 0:
         raise ValueError("the output does not follow the input")
+
+    # the candidates must bracket the fit, zero being a bound rather than an edge
+    for name, chosen, candidates in (("pole", best.pole, poles), ("delay", best.delay, delays)):
+        candidates = np.asarray(candidates, dtype=float)
+        if candidates.size > 1 and chosen != 0 and chosen in (candidates.min(), candidates.max()):
+            raise ValueError(f"the fitted {name} of {chosen:.3g} s lies at the edge of the candidates")
     return best

@@ -95,16 +95,15 @@ The coil model has no process corner, so each corner moves only its temperature.
 
 ## Not done
 
-- The lane has no clock recovery. The benches place the slicer clocks from a first pass of the lane, or from the model's eye centres.
-- The lane makes one error in 2 of the 10 mismatch samples at tt (errors_mismatch). Each is an isolated one after a run of zeros whose peak at the slicer input is about 62 mV, which the slicer's tracking bandwidth and offset in that sample lose.
+- The lane has no clock recovery. The benches place the slicer clocks from the lane's own eye centres, or from the model's.
 - A silent end held in either data state reflects -10.3 to -10.8 dB of a wave from the far end against the specification's -13.98 dB, because the uncascoded receive inputs and the driver's output in its data state load the pins.
-- The start offset is 5.19 mV at tt against the own row's 5 mV.
+- The start offset is 5.21 mV at tt against the own row's 5 mV.
 - The receive amplifier's bandwidth with both slicers as load is 4.4 to 5.0 GHz against the plan's 7 GHz.
 - The 12.5 Gb/s stretch row makes 18 errors at tt.
 - At ss, 1.08 V, 100 C with bcs passives (`make crossings`) the bias core's M2 is 45.6 mV above saturation against 50 mV.
 - A clean-clone CI run of ded0843 takes 6,951 CPU seconds on an idle 8-core machine against the budget of 6,000 s (CI notes).
 - Extraction is capacitance only, so the IR drop along txcore's buses is not simulated.
-- The model has no noise and no dependence on supply or temperature within a run. Mismatch enters it only as slicer thresholds set from outside, and given the offsets of mismatch samples 5 and 6 it misses their errors by 7.0 and 3.5 mV of threshold.
-- The model's voltage margin on PRBS15 (`make model-long`) is 0 mV at every corner, against 19.6 mV of three sigma of the combined receive and slicer offset.
+- The model has no noise and no dependence on supply or temperature within a run. Mismatch enters it only as slicer thresholds set from outside. The transistor lane makes no error in its mismatch samples, so the model has no known answer on transistor errors, and `make model-known-answer` stops with that message.
+- The model's voltage margin on PRBS15 (`make model-long`) is 5.1 mV at ss_hot and 12.5 mV at ss_cold, against 20.7 mV of three sigma of the combined receive and slicer offset.
 
 Each open item is a row of `signoff/pending`. The design failures met so far are kept in `doc/notes/`, and the reviews in `doc/design_review.rst`.

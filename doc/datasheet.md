@@ -131,16 +131,16 @@ The real-number SystemVerilog model in `model/` is one lane end (`end_model`) an
 
 The launch, through and echo pulses are measured on the transistor lane itself, both ends over the bench line with txcore extracted, so the line's loss and the reflections at both ends are inside them. model_eye therefore checks the superposition of those pulses and the fit of the receive path and the slicer, not a model of the line or the hybrid. The slicer's parameters come from runs of the receive amplifier driving both slicers at the same corner. The model starts from rest, as the transistor lane does. At tt its eye on the 130-bit pattern is within model_eye of the transistor lane's (results above).
 
-`make model-long` fits the model at every corner and runs one period of 8b/10b-coded PRBS15 in each direction, 40950 bits, through Verilator, with the threshold of all four slicers swept up and down. The figures below come from that target's run on commit a8c45c3 and are kept in the Long model records, which the target writes. They come from the model, not from transistors. The voltage margin is the smaller shift either way with no error, and three sigma of the receive amplifier's and the slicer's offsets combined is 19.6 mV (rx_offset and slicer_offset, 30 mismatch samples at tt).
+`make model-long` fits the model at every corner and runs one period of 8b/10b-coded PRBS15 in each direction, 40950 bits, through Verilator, with the threshold of all four slicers swept up and down. The figures below come from that target's run on the working tree after 5ac30d0 and are kept in the Long model records, which the target writes. They come from the model, not from transistors. The voltage margin is the smaller shift either way with no error, and three sigma of the receive amplifier's and the slicer's offsets combined is 20.7 mV (rx_offset and slicer_offset, 30 mismatch samples at tt).
 
 | Corner | Eye height (mV) | Eye width (UI) | Errors, both directions | Voltage margin (mV) |
 |---|---|---|---|---|
-| tt | 100.0 | 0.609 | 2 | 0 |
-| ss_hot | 69.0 | 0.535 | 64 | 0 |
-| ss_cold | 81.9 | 0.556 | 90 | 0 |
-| ff_cold | 99.0 | 0.569 | 2 | 0 |
+| tt | 102.2 | 0.613 | 0 | 27.0 |
+| ss_hot | 69.0 | 0.537 | 0 | 5.1 |
+| ss_cold | 84.5 | 0.565 | 0 | 12.5 |
+| ff_cold | 101.4 | 0.573 | 0 | 24.6 |
 
-The long records close the eye by about a third against the 130-bit pattern, because they reach longer runs of disparity. The through pulse carries a tail of about -5 mV a bit at the bridge for ten bits, and the echo carries the far end's reflection 13 bits after each bit. The slicer's preamplifier pole takes most of the remaining eye, and its latch keeps following the preamplifier into the next bit after the crossing, as the transistor latch does, so the model makes errors at every corner with no shift. Against mismatch samples 5 and 6 of the lane, the model given each sample's offsets misses the one error that each makes by 7.0 and 3.5 mV of threshold, while its slicer given the transistors' own slicer input makes both (Lane model design notes, section Known answer against mismatch samples 5 and 6). The model's slicer input is about 11 mV kind on that bit, so these figures may still be optimistic.
+The long records close the eye by about a third against the 130-bit pattern, because they reach longer runs of disparity. The through pulse carries a tail of about -5 mV a bit at the bridge for ten bits, and the echo carries the far end's reflection 13 bits after each bit. The model makes no error at any corner with no shift, but its voltage margin at ss_hot and ss_cold is below three sigma of the combined offset, so a slicer with an offset of that size could err there on long records. The lane itself makes no error in any of its 10 mismatch samples at tt, so there is no transistor error against which to check the model's placement of errors (Lane model design notes, section Known answer against mismatch samples 5 and 6).
 
 ## Pattern logic
 
@@ -163,16 +163,15 @@ The logic testbench runs two instances around the lane model at tt and flips six
 
 ## Not done
 
-- The lane has no clock recovery. The benches place the slicer clocks from a first pass of the lane.
-- The lane makes one error in 2 of the 10 mismatch samples at tt (errors_mismatch).
+- The lane has no clock recovery. The benches place the slicer clocks from the lane's own eye centres.
 - A silent end held in either data state reflects -10.3 to -10.8 dB of a wave from the far end, against the specification's -13.98 dB (far_reflection).
 - The start offset at tt is just above the own row's 5 mV (start_offset).
 - The receive amplifier's bandwidth with both slicers as load is 4.4 to 5.0 GHz against the plan's 7 GHz.
 - The 12.5 Gb/s stretch row makes errors at tt.
 - Extraction is capacitance only, so the IR drop along txcore's buses is not simulated. The coils are a lumped model, not a drawn transformer.
 - The model has no noise and no supply or temperature dependence within a run, and it is fitted at one corner at a time. Mismatch enters it only as slicer thresholds set from outside.
-- Given the offsets of mismatch samples 5 and 6, the model misses those samples' errors by 7.0 and 3.5 mV of threshold (model notes, known answer).
-- The model's voltage margin on PRBS15 is 0 mV at every corner, against 19.6 mV of three sigma of the combined offset (Long model records).
+- The lane makes no error in its mismatch samples, so the model has no known answer on transistor errors (Lane model design notes, section Known answer against mismatch samples 5 and 6).
+- The model's voltage margin on PRBS15 is 5.1 mV at ss_hot and 12.5 mV at ss_cold, against 20.7 mV of three sigma of the combined offset (Long model records).
 - No transistor run covers a long record, so the PRBS15 figures rest on the model alone.
 - The flow's timing uses one extraction for both corners and sets no clock uncertainty.
 - A clean-clone CI run of ded0843 takes 6,951 CPU seconds on an idle 8-core machine, over the 6,000 s that two hours on two cores allow.

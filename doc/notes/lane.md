@@ -35,13 +35,14 @@ The start offset at tt rose above the own row's 5 mV once the receive amplifier 
 | first preamplifier (16/0.13 um pair) | 5.17 mV |
 | 20/0.2 um preamplifier pair | 5.06 mV |
 | the same with 4 kohm coupling resistors in place of 5 kohm | 5.25 mV |
-| present slicer, with higher preamplifier loads and a wider latch pair (`.ci/run`) | 5.19 mV |
+| slicer with 870 ohm preamplifier loads and a wider latch pair (`.ci/run` of ded0843) | 5.19 mV |
+| present slicer, 435 ohm preamplifier loads on a 2 mA tail, clocks 25 ps after the eye centre (lane bench at tt, working tree after 5ac30d0) | 5.21 mV |
 
 The far end stays under 1 mV. The offset is read before the first far-end bit, 6.5 bits after the near end has started to transmit, so it holds the low-frequency echo of the near end's own first symbols, which the bridge balances less well below 1 GHz. It is listed as unmet.
 
 ## Errors under mismatch
 
-With the present slicer and the clocks 43 ps after the eye centre, the lane made one error in samples 5 and 6 of the 10 mismatch samples at tt (`signoff run signoff/sawdex.toml`, row errors_mismatch), while every eye stayed open by more than 149 mV and 0.58 UI. Both errors are an isolated one after a run of zeros. At the slicer input that bit peaks at about 62 mV at the eye centre and 35 mV 20 ps to either side, and the latch held a zero. Its preamplifier and tracking pair pass such a narrow pulse with less than its peak, and the sample's offset takes the rest.
+With the previous slicer (870 ohm preamplifier loads on a 1 mA tail) and the clocks 43 ps after the eye centre, the lane made one error in samples 5 and 6 of the 10 mismatch samples at tt (`signoff run signoff/sawdex.toml`, row errors_mismatch), while every eye stayed open by more than 149 mV and 0.58 UI. Both errors were an isolated one after a run of zeros. At the slicer input that bit peaks at about 62 mV at the eye centre and 35 mV 20 ps to either side, and the latch held a zero. The slow preamplifier passed such a narrow pulse with less than its peak, and the sample's offset took the rest.
 
 The sampling point was moved as a first check, on the same ten samples:
 
@@ -51,7 +52,7 @@ The sampling point was moved as a first check, on the same ten samples:
 | 50 ps | five errors in sample 2 |
 | 35 ps | tt and samples 1 to 3 without error; the run was stopped before samples 4 to 10 |
 
-The bench keeps 43 ps, which the slicer bench measures, rather than a value chosen to pass. The row is listed as unmet. A slicer with more tracking bandwidth, or a sampling point found by a clock-recovery loop on the slicer's own outputs, would address it.
+With the present slicer and the clocks 25 ps after the eye centre, the lane makes no error in any of the ten samples, and the weakest decision of every sample is at least 853 mV, in samples 5 and 6 (`signoff sim signoff/sawdex.toml lane --corner tt --samples 10` on the working tree after 5ac30d0, txcore extracted). The eyes are 152.8 to 165.4 mV high and 0.594 to 0.690 UI wide.
 
 ## CPU time of the lane runs
 
