@@ -114,7 +114,7 @@ Three own rows of this table are missed in that run: start_offset, errors_mismat
 
 ![txcore layout](txcore_layout.png)
 
-`make plots` draws every plot by `doc/plots.py` and `layout/picture.py` from fresh `signoff sim` runs with txcore extracted. The plots in this tree come from such runs on commit c549a2c: the lane at tt and ss_hot, and the port and model benches at tt. The model plot shows the far end alone, whose eye is the larger of the two ends at tt.
+`make plots` draws every plot by `doc/plots.py` and `layout/picture.py` from fresh `signoff sim` runs with txcore extracted. The plots in this tree come from such runs on commit a748fe9 (the make target stops after its lane run because start_offset is missed, so its later steps were run by hand): the lane at tt and ss_hot, and the port and model benches at tt. The model plot shows the far end alone, whose eye is the larger of the two ends at tt.
 
 ## Lane model
 
