@@ -25,9 +25,9 @@ FAR_AHEAD = 65
 LEAD_BITS = 4
 GUARD_BITS = 4
 READ_AFTER = 0.85
-# Each clock crossing is set 25 ps after the eye centre, the middle of the placements with which
-# the lane decides every bit at ss_hot and ss_cold (about 8 to 42 ps).
-APERTURE = 25e-12
+# Each clock crossing is set 15 ps after the eye centre, near the middle of the placements with
+# which the lane decides every bit at ss_hot and ss_cold (lane design notes).
+APERTURE = 15e-12
 ENDS = ("near", "far")
 # The eye search clocks the slicers where earlier runs of this bench found the centre, 1.7 bits
 # after the line's delay. Clocked elsewhere, their kickback can move the centre by a picosecond

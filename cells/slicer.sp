@@ -2,9 +2,9 @@
 .subckt slicer vdd vss inp inn clkp clkn outp outn vbn
 
 * preamplifier loads, about 435 ohm
-* They set the preamplifier's pole near 20 ps, so that a bit after a long run reaches the
-* latch nearly as soon as a bit after a toggle. The gain is about 2.4 at tt and 1.55 at
-* 1.08 V and 100 C, where the tail is in triode.
+* They set the preamplifier's pole near 21 ps at tt and 26 ps at 1.08 V and 100 C, so that
+* a bit after a long run reaches the latch nearly as soon as a bit after a toggle. The gain
+* is about 2.7 at tt and 1.67 at 1.08 V and 100 C, where the tail has least headroom.
 xrap vdd ap vss rppd w=3u l=5u
 xran vdd an vss rppd w=3u l=5u
 
@@ -14,10 +14,13 @@ xran vdd an vss rppd w=3u l=5u
 xm1 an inp ptail vss sg13_lv_nmos w=20u l=0.2u ng=8
 xm2 ap inn ptail vss sg13_lv_nmos w=20u l=0.2u ng=8
 
-* preamplifier tail, twenty fingers of the bias reference for 2 mA
-* At 1.08 V and 100 C it runs in triode with about 50 mV across it and passes about
-* 0.85 mA, because the pair needs about 0.5 V of Vgs at the bottom of the input range.
-xm3 ptail vbn vss vss sg13_lv_nmos w=200u l=0.5u ng=20
+* preamplifier tail, thirty fingers of the bias reference
+* The pair needs about 0.5 V of Vgs at the input common mode, so the tail runs in triode:
+* 2.2 mA with 110 mV across it at tt, and 0.9 mA with 37 mV at 1.08 V and 100 C. Thirty
+* fingers rather than twenty pass 34% more at tt and 14% more at 1.08 V and 100 C, for 12%
+* and 8% more gain, which divides the latch's own offset more. Forty fingers gave little
+* more at 1.08 V and 100 C and raised the input capacitance and the kickback at ff.
+xm3 ptail vbn vss vss sg13_lv_nmos w=300u l=0.5u ng=30
 
 * preamplifier neutralization, each input to its in-phase output
 * About 14 fF, above the pair's gate-drain overlap, which also cancels most of the Miller
@@ -39,9 +42,11 @@ xm5 sn clkn vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2
 xrtp sp outp vss rppd w=3u l=1u
 xrtn sn outn vss rppd w=3u l=1u
 
-* tracking pair
-xm6 outn ap track vss sg13_lv_nmos w=12u l=0.13u ng=8
-xm7 outp an track vss sg13_lv_nmos w=12u l=0.13u ng=8
+* tracking pair, its offset divided only by the preamplifier's gain
+* At l 0.16 um its length mismatch, a fixed 2 nm whatever the width, is a fifth smaller
+* than at 0.13 um. Wider or longer pairs load the preamplifier's outputs and slow its pole.
+xm6 outn ap track vss sg13_lv_nmos w=12u l=0.16u ng=8
+xm7 outp an track vss sg13_lv_nmos w=12u l=0.16u ng=8
 
 * latch kickback neutralization, each preamplifier output to its in-phase latch output
 * The full-swing reversal at the start of tracking couples back through the tracking
@@ -57,7 +62,10 @@ xm9 outp outn latch vss sg13_lv_nmos w=28u l=0.13u ng=8
 * clock pair as the switched tails, driven rail to rail
 * No current source sits below the latch pair, because at 1.08 V its gates are only
 * about 0.35 V below vdd. Each phase draws what its pair and the loads allow.
-xm10 track clkp vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+* The tracking switch is wide so that it drops about 30 mV and no longer degenerates the
+* tracking pair: its gain over the latch pair's offset rises, and it clears the last
+* decision sooner.
+xm10 track clkp vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 xm11 latch clkn vss vss sg13_lv_nmos w=64u l=0.13u ng=8
 
 * estimated wiring, with 1.9 fF a side for the bottom plates of the neutralization caps

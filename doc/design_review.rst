@@ -433,6 +433,23 @@ Review of the clock placement
    * - Clocked 43 ps after the eye centre that the counted run measures,
        the lane errs at ss_cold and ss_hot.
      - serious
-     - Preamplifier pole near 21 ps (435 ohm, 2 mA), clocks 33 ps after the
+     - Preamplifier pole near 21 ps (435 ohm loads), clocks 15 ps after the
        centre.
      - errors_placed, ``make placement``
+
+Review of the slicer offset at the slow hot corner
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Offset sigma 6.49 mV at ss_hot; slicer_offset ran at tt alone.
+     - serious
+     - Tail 30 fingers, tracking switch 64 um, tracking pair 12/0.16 um:
+       5.51 mV. Clocks moved to 15 ps.
+     - slicer_offset_corners, ``make placement``

@@ -69,7 +69,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The run of 
 
 | Bench | Purpose |
 |---|---|
-| `benches/lane.py` (lane, lane12g5) | both ends over the 10 cm line with the 130-bit 8b/10b-coded PRBS7 pattern, far end 65 bits ahead. A first pass finds each end's eye centre. A counted pass clocks the slicers 25 ps after it, counts every bit and measures the centre again, and is repeated until the centre stays where its clocks were placed. This stands in for clock recovery. |
+| `benches/lane.py` (lane, lane12g5) | both ends over the 10 cm line with the 130-bit 8b/10b-coded PRBS7 pattern, far end 65 bits ahead. A first pass finds each end's eye centre. A counted pass clocks the slicers 15 ps after it, counts every bit and measures the centre again, and is repeated until the centre stays where its clocks were placed. This stands in for clock recovery. |
 | `benches/placement.toml` (`make placement`) | the lane bench at every corner with the clock crossings 10 ps earlier and 10 ps later than the placement rule, outside CI |
 | `benches/model.py` (model_fit, model) | model_fit runs blocks of the lane's circuit at every corner (a full-swing step of one end, the receive path's AC response, slicer steps and a ramp), fits the model from them, runs it on the lane pattern, and prints the pulse cursors at the bridge difference and at the latch's tracking input at 10 and 12.5 Gb/s. model runs the same fit at tt and then the transistor lane with its slicers at the model's eye centres. |
 | `benches/model_long.py` (`make model-long`) | one period of 8b/10b-coded PRBS15 in each direction through the model at every corner, in Verilator, with the project's eye code, and the threshold swept both ways for the voltage margin beside three sigma of the combined offset. Its output is `doc/model_long.md`. |
@@ -98,7 +98,7 @@ The coil model has no process corner, so each corner moves only its temperature.
 - The lane has no clock recovery. The benches place the slicer clocks from the lane's own eye centres, or from the model's.
 - A silent end held in either data state reflects -10.3 to -10.8 dB of a wave from the far end against the specification's -13.98 dB, because the uncascoded receive inputs and the driver's output in its data state load the pins.
 - The start offset is 5.21 mV at tt against the own row's 5 mV.
-- The receive amplifier's bandwidth with both slicers as load is 4.4 to 5.0 GHz against the plan's 7 GHz.
+- The receive amplifier's bandwidth with both slicers as load is 4.5 to 4.9 GHz against the plan's 7 GHz.
 - The 12.5 Gb/s stretch row makes 18 errors at tt.
 - At ss, 1.08 V, 100 C with bcs passives (`make crossings`) the bias core's M2 is 45.6 mV above saturation against 50 mV.
 - A clean-clone CI run of ded0843 takes 6,951 CPU seconds on an idle 8-core machine against the budget of 6,000 s (CI notes).

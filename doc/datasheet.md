@@ -37,7 +37,7 @@ Before the first data bit, hold txp and txn at the same level, as the lane bench
 
 The bias cell takes 100 uA from a current source to vdd. It mirrors this current into the driver and slicer tails from the same finger, and it runs the receive tails from a constant-gm loop whose current follows the rppd sheet resistance, so the receive gain holds over the passive corners. The loop starts on its own once vdd passes about 0.6 V (bias_startup).
 
-The two slicer clocks are complementary rail-to-rail square waves at half the bit rate, with 25 ps edges from 10 to 90%. You must place each clock's falling edge 25 ps after the eye centre at the slicer input, which is the phase of the largest inner opening there. A bit after a long run is taken earlier than a bit after a toggle, and 25 ps lies in the middle of the placements that decide every bit at the slow corners. With the edge 10 ps earlier or later the lane still makes no error at any corner (`make placement`). The benches place the clocks from the lane's own eye centres in place of clock recovery, which the IP does not contain. Every bench feeds clocks and data through 50 ohm, the data with 20 ps edges.
+The two slicer clocks are complementary rail-to-rail square waves at half the bit rate, with 25 ps edges from 10 to 90%. You must place each clock's falling edge 15 ps after the eye centre at the slicer input, which is the phase of the largest inner opening there. A bit after a long run is taken earlier than a bit after a toggle, and 15 ps lies near the middle of the placements that decide every bit at the slow corners. With the edge 10 ps earlier or later the lane still makes no error at any corner (`make placement`, transistor lane with txcore extracted); 20 ps later it makes one error at ss_cold. The benches place the clocks from the lane's own eye centres in place of clock recovery, which the IP does not contain. Every bench feeds clocks and data through 50 ohm, the data with 20 ps edges.
 
 ## Operating conditions
 
@@ -166,7 +166,7 @@ The logic testbench runs two instances around the lane model at tt and flips six
 - The lane has no clock recovery. The benches place the slicer clocks from the lane's own eye centres.
 - A silent end held in either data state reflects -10.3 to -10.8 dB of a wave from the far end, against the specification's -13.98 dB (far_reflection).
 - The start offset at tt is just above the own row's 5 mV (start_offset).
-- The receive amplifier's bandwidth with both slicers as load is 4.4 to 5.0 GHz against the plan's 7 GHz.
+- The receive amplifier's bandwidth with both slicers as load is 4.5 to 4.9 GHz against the plan's 7 GHz.
 - The 12.5 Gb/s stretch row makes errors at tt.
 - Extraction is capacitance only, so the IR drop along txcore's buses is not simulated. The coils are a lumped model, not a drawn transformer.
 - The model has no noise and no supply or temperature dependence within a run, and it is fitted at one corner at a time. Mismatch enters it only as slicer thresholds set from outside.

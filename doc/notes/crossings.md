@@ -14,52 +14,52 @@ Slow and cold at low supply is the corner ss_cold of the specification.
 
 ## Results
 
-The figures are from one run of the working tree after c316347, with the present slicer (435 ohm preamplifier loads and a 2 mA tail):
+The figures are from one run of the working tree after d1ec98a with the present slicer (thirty tail fingers, a 64 um tracking switch and a 12/0.16 um tracking pair), with the clock crossings 15 ps after the eye centre:
 
-    signoff sim benches/crossings.toml tx driver rxamp coupling bias slicer port lane --corner ff_hot_low,ss_passives_bcs,ff_passives_wcs,ss_high_cold,ss_hot_bcs --samples 0 -j 2
+    signoff sim benches/crossings.toml tx driver rxamp coupling bias slicer port lane --corner ff_hot_low,ss_passives_bcs,ff_passives_wcs,ss_high_cold,ss_hot_bcs --samples 0 -j 5
 
-The lane rows come from a second run of the lane bench alone on the working tree after 5ac30d0, with the clock crossings 25 ps after the eye centre (`signoff sim benches/crossings.toml lane --corner ff_hot_low,ss_passives_bcs,ff_passives_wcs,ss_high_cold,ss_hot_bcs --samples 0 -j 2`). txcore is simulated from its extraction in the tx, port and lane benches. The driver bench simulates its schematic, and every other block is schematic. The rows that need mismatch samples (slicer_offset, rx_offset, echo_rejection_mismatch and errors_mismatch) and the coil bench were not run at the crossings.
+txcore is simulated from its extraction in the tx, port and lane benches. The driver bench simulates its schematic, and every other block is schematic. The rows that need mismatch samples (slicer_offset, slicer_offset_corners, rx_offset, echo_rejection_mismatch and errors_mismatch) and the coil bench were not run at the crossings in that run; the slicer's mismatch run at ss_hot_bcs is given below.
 
 | Figure | ff_hot_low | ss_passives_bcs | ff_passives_wcs | ss_high_cold | ss_hot_bcs | Row |
 |---|---|---|---|---|---|---|
 | lane errors, clocks from the eye search | 0 | 0 | 0 | 0 | 0 | 0 |
 | lane errors_placed | 0 | 0 | 0 | 0 | 0 | 0 |
-| weakest decision, mV | 648.5 | 543.4 | 1012.7 | 1027.3 | 295.8 | |
-| eye height, mV | 113.6 | 116.9 | 197.2 | 180.4 | 105.5 | at least 40 |
-| eye width, UI | 0.706 | 0.710 | 0.606 | 0.622 | 0.703 | at least 0.4 |
-| start offset, mV | 6.08 | 7.06 | 6.01 | 5.51 | 6.34 | at most 5, at tt only |
-| power of one end, mW | 36.5 | 30.8 | 48.3 | 43.7 | 32.2 | at most 50, at tt only |
-| launch, mVppd | 379.1 | 347.5 | 451.7 | 421.2 | 352.6 | 340 to 460 |
-| launch at a receive pair, mV | 3.87 | 4.08 | 5.11 | 4.98 | 3.76 | at most 50 |
+| weakest decision, mV | 616.5 | 553.2 | 981.4 | 960.0 | 313.0 | |
+| eye height, mV | 113.7 | 117.0 | 186.4 | 176.6 | 105.8 | at least 40 |
+| eye width, UI | 0.707 | 0.710 | 0.590 | 0.610 | 0.703 | at least 0.4 |
+| start offset, mV | 6.08 | 7.10 | 5.87 | 5.46 | 6.32 | at most 5, at tt only |
+| power of one end, mW | 37.8 | 31.7 | 49.5 | 45.0 | 33.2 | at most 50, at tt only |
+| launch, mVppd | 379.2 | 347.6 | 451.9 | 421.3 | 352.6 | 340 to 460 |
+| launch at a receive pair, mV | 3.86 | 4.07 | 5.07 | 4.94 | 3.75 | at most 50 |
 | echo rejection, dB | 29.2 | 28.5 | 27.9 | 27.7 | 29.0 | at least 18 |
-| return loss, dB | -10.9 | -10.8 | -10.2 | -10.3 | -11.1 | at most -6 |
-| far-end reflection, dB | -10.9 | -10.8 | -10.2 | -10.3 | -11.1 | at most -13.98 |
+| return loss, dB | -10.9 | -10.8 | -10.2 | -10.3 | -11.0 | at most -6 |
+| far-end reflection, dB | -10.9 | -10.8 | -10.2 | -10.3 | -11.0 | at most -13.98 |
 | off device share, % | 0.39 | 0.03 | 0.003 | 0.001 | 0.31 | at most 2 |
 | on device saturation margin, mV | 108 | 279 | 130 | 241 | 224 | at least 0 |
 | output resistance step, % | 4.15 | 2.78 | 4.45 | 3.40 | 3.21 | at most 5 |
 | output tail headroom, mV | 208 | 167 | 432 | 363 | 131 | at least 100 |
-| receive gain | 1.748 | 1.796 | 2.276 | 2.096 | 1.736 | 1.7 to 2.3 |
-| receive bandwidth, GHz | 5.72 | 4.97 | 4.55 | 4.49 | 5.37 | |
+| receive gain | 1.748 | 1.796 | 2.270 | 2.095 | 1.736 | 1.7 to 2.3 |
+| receive bandwidth, GHz | 5.71 | 4.97 | 4.40 | 4.45 | 5.37 | |
 | receive saturation margin, mV | 65.2 | 60.4 | 100.5 | 90.5 | 45.6 | at least 50 |
 | coupling corner, MHz | 33.3 | 34.3 | 23.4 | 23.5 | 33.6 | at most 50 |
 | bias loop gain, dB | -4.77 | -4.32 | -5.04 | -4.60 | -4.45 | at most -3 |
 | bias start-up supply, V | 0.50 | 0.59 | 0.50 | 0.60 | 0.60 | at most 0.9 |
-| slicer decision, ps | 66 | 74.5 | 31 | 43 | 95.5 | at most 100 |
+| slicer decision, ps | 66 | 69.5 | 36 | 46.5 | 89.5 | at most 100 |
 
 The weakest decision is the smallest held slicer level of the right sign over both ends and every counted pass. It has no row.
 
-The lane makes no error at any crossing, both with the clocks from the eye search and with each crossing placed 25 ps after the eye centre that the counted pass measures. The first counted pass settled at four crossings. At ss_hot_bcs the far end's centre moved by 1 ps in the first pass and returned in the second, so both passes count, and neither made an error. The weakest decision is lowest at ss_hot_bcs, where it is 295.8 mV.
+The lane makes no error at any crossing, both with the clocks from the eye search and with each crossing placed 15 ps after the eye centre that the counted pass measures. The weakest decision is lowest at ss_hot_bcs, where it is 313.0 mV.
 
-The launch, the receive gain and the slicer's decision stay within their rows. The slicer decides in 95.5 ps at ss_hot_bcs, 4.5 ps inside its row, against 83.5 ps for the slicer before c316347. Its three decisions there take 95.5, 92 and 89.5 ps from the bottom to the top of the common-mode range. Over 30 mismatch samples at ss_hot_bcs, 18 do not decide the toggle within the hold at the bottom of that range (slicer notes, Results), which is listed in signoff/pending.
+The launch, the receive gain and the slicer's decision stay within their rows. The slicer decides in 89.5 ps at ss_hot_bcs, 10.5 ps inside its row. Its three decisions there take 89.5, 86 and 83 ps from the bottom to the top of the common-mode range. Over 30 mismatch samples at ss_hot_bcs, 4 do not decide the toggle within the hold at the bottom of that range, and the offset sigma is 6.17 mV against the specification's 6 mV (slicer notes, Results), which is listed in signoff/pending.
 
 These rows are missed at the crossings:
 
 | Row | Figure at the crossings | Bar |
 |---|---|---|
-| far_reflection | -10.2 to -11.1 dB at all five | at most -13.98 dB |
+| far_reflection | -10.2 to -11.0 dB at all five | at most -13.98 dB |
 | rx_saturation | 45.6 mV at ss_hot_bcs, on the bias core's M2 | at least 50 mV |
 
-Both are in the pending list. The far-end reflection also misses at the four corners. The port bench now reads it as the pin reflection of an end held in a data state, the same quantity as the return loss, so the two rows show the same figure. The start offset is held at tt alone and reads 5.49 to 7.07 mV here, and the power, also held at tt alone, reads 30.8 to 48.3 mW.
+Both are in the pending list. The far-end reflection also misses at the four corners. The port bench now reads it as the pin reflection of an end held in a data state, the same quantity as the return loss, so the two rows show the same figure. The start offset is held at tt alone and reads 5.46 to 7.10 mV here, and the power, also held at tt alone, reads 31.7 to 49.5 mW.
 
 ## Design failures
 
@@ -69,4 +69,4 @@ In the first cut every tail was mirrored from the fixed 100 uA reference, so the
 
 ### Slicer at 100 C with bcs passives
 
-The first clock-tailed slicer did not decide a 20 mV toggle at ss_hot_bcs at any common mode, because its preamplifier's tail sits in triode at 1.08 V and its gain fell to about 1.4. Higher preamplifier loads and a wider latch pair made it decide. The present slicer, with half those loads and twice the tail since c316347, decides there in 95.5 ps. The slicer's notes give the steps.
+The first clock-tailed slicer did not decide a 20 mV toggle at ss_hot_bcs at any common mode, because its preamplifier's tail sits in triode at 1.08 V and its gain fell to about 1.4. Higher preamplifier loads and a wider latch pair made it decide. The present slicer decides there in 89.5 ps. The slicer's notes give the steps.

@@ -26,6 +26,19 @@ The bench took each end's eye centre from a first pass whose clocks sat at an ar
 
 The counted pass now measures its own eye centres and is repeated, up to four times, until they lie within 0.5 ps of the centres that its clocks were placed from. If the centres return to an earlier placement, every pass of that cycle counts and the worst is printed. errors keeps the first counted pass, and errors_placed the pass that the placement settled on. The clocks ramp over 31.25 ps, which is 25 ps from 10 to 90%. The eye search clocks the slicers 1.7 bits after the line's delay, where earlier runs found the centre, so that the first counted pass usually settles at once. The slicer notes (The sampling instant moved with the bits before it) give the errors that the new row showed and the slicer that mended them.
 
+## Clocks re-centred for the faster slicer
+
+The slicer mended for its offset at ss_hot (slicer notes, The offset missed at the slow hot corner) takes its input closer to the clock crossing than the slicer before it, by 8 ps at tt and 11 to 12 ps at the slow corners. With the crossing 25 ps after the eye centre, the lane still decided every bit at every corner, but 10 ps later it made one error at ss_cold. The lane now places each crossing 15 ps after the eye centre. The runs were `signoff sim signoff/sawdex.toml lane` and `signoff sim benches/placement.toml` at the four corners on the working tree after d1ec98a with the present slicer, txcore extracted. Each figure is the weakest decision over both ends and every counted pass, in mV, and a negative one is an error.
+
+| Crossing after the eye centre | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 5 ps | 879.2 | 132.9 | 597.5 | 1021.5 |
+| 15 ps, the placement rule | 871.5 | 297.1 | 559.5 | 1015.3 |
+| 25 ps | 835.2 | 278.0 | 394.5 | 1002.3 |
+| 35 ps | 643.0 | 32.4 | -198.6, one error at the near end | 959.9 |
+
+At 15 ps the lane makes no error at any corner, nor 10 ps to either side. Placements below 5 ps were not run with this slicer.
+
 ## Start offset after the receive changes
 
 The start offset at tt rose above the own row's 5 mV once the receive amplifier lost its cascodes and the coupling capacitors grew to 1 pF. Three designs were run at tt on the extracted core:
@@ -36,7 +49,8 @@ The start offset at tt rose above the own row's 5 mV once the receive amplifier 
 | 20/0.2 um preamplifier pair | 5.06 mV |
 | the same with 4 kohm coupling resistors in place of 5 kohm | 5.25 mV |
 | slicer with 870 ohm preamplifier loads and a wider latch pair (`.ci/run` of ded0843) | 5.19 mV |
-| present slicer, 435 ohm preamplifier loads on a 2 mA tail, clocks 25 ps after the eye centre (lane bench at tt, working tree after 5ac30d0) | 5.21 mV |
+| slicer with 435 ohm preamplifier loads on twenty tail fingers, clocks 25 ps after the eye centre (lane bench at tt, working tree after 5ac30d0) | 5.21 mV |
+| present slicer, clocks 15 ps after the eye centre (lane bench at tt, working tree after d1ec98a) | 5.19 mV |
 
 The far end stays under 1 mV. The offset is read before the first far-end bit, 6.5 bits after the near end has started to transmit, so it holds the low-frequency echo of the near end's own first symbols, which the bridge balances less well below 1 GHz. It is listed as unmet.
 

@@ -35,27 +35,27 @@ Each parameter comes from a run of the receive amplifier with its gates at vcm d
 | slicer_offset, slicer_memory | a ramp of 8 mV up and down over 80 clock cycles each way | the mean and half the difference of the turning points on the two ramps |
 | slicer_aperture, slicer_regeneration | the step run, steps of 40 mV either way swept from 120 ps before to 8 ps after the even slicer's crossing, and the toggle runs at 10 and 12.5 Gb/s | fitted together on every decision of both slicers in the three runs; for each regeneration from 5 to 50 ps in 1 ps steps, the aperture is the middle of the widest run of candidates (-30 to +30 ps in 0.5 ps steps) with the fewest unmatched decisions, and the regeneration kept is the one with the fewest, then the widest run |
 
-The toggle runs look like data. Bits of 120 mV at the slicer input, with 30 ps edges, are centred 25 ps (lane.APERTURE) before each slicer's clock crossing as in the lane, with the clocks at 5 GHz and at 6.25 GHz. In blocks of four bits the even slicer makes a full decision and then meets a toggle of the other sign, and the bit after the toggle either returns to the full level or holds the toggle. The toggle grows from 0 to 90 mV in 3 mV steps, and each level is given in both signs and both ways. With four settling bits that makes 500 bits a rate, and 496 decisions of the two slicers are fitted.
+The toggle runs look like data. Bits of 120 mV at the slicer input, with 30 ps edges, are centred 15 ps (lane.APERTURE) before each slicer's clock crossing as in the lane, with the clocks at 5 GHz and at 6.25 GHz. In blocks of four bits the even slicer makes a full decision and then meets a toggle of the other sign, and the bit after the toggle either returns to the full level or holds the toggle. The toggle grows from 0 to 90 mV in 3 mV steps, and each level is given in both signs and both ways. With four settling bits that makes 500 bits a rate, and 496 decisions of the two slicers are fitted.
 
-The model_fit bench's runs at each corner by `make model-long` in the working tree after 5ac30d0 (`signoff sim signoff/sawdex.toml model_fit --corner tt,ss_hot,ss_cold,ff_cold -j 2`, run folder build/signoff/sawdex.sim.model_fit), with txcore extracted and the other blocks from the schematic, gave these fits:
+The model_fit bench's runs at each corner by `make model-long` in the working tree after d1ec98a with the present slicer (`signoff sim signoff/sawdex.toml model_fit --corner tt,ss_hot,ss_cold,ff_cold -j 2`, run folder build/signoff/sawdex.sim.model_fit), with txcore extracted and the other blocks from the schematic, gave these fits:
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| preamplifier gain at 100 MHz | 2.41 | 1.55 | 2.40 | 2.48 |
-| slicer_pole (ps) | 21.1 | 24.8 | 23.9 | 18.8 |
-| slicer_delay (ps) | 13.9 | 16.4 | 15.5 | 12.1 |
-| slicer_aperture (ps) | -14.00 | -7.00 | -16.50 | -8.00 |
-| slicer_regeneration (ps) | 25 | 6 | 33 | 19 |
-| slicer_offset (mV) | -0.000 | +0.000 | +0.070 | -0.000 |
-| slicer_memory (mV) | 0.87 | 1.68 | 2.04 | 0.15 |
+| preamplifier gain at 100 MHz | 2.71 | 1.67 | 2.63 | 2.81 |
+| slicer_pole (ps) | 21.5 | 26.1 | 24.6 | 18.7 |
+| slicer_delay (ps) | 14.0 | 17.2 | 15.7 | 12.2 |
+| slicer_aperture (ps) | 5.00 | 4.50 | 0.50 | -8.50 |
+| slicer_regeneration (ps) | 10 | 8 | 19 | 34 |
+| slicer_offset (mV) | -0.001 | -0.000 | -0.001 | -0.000 |
+| slicer_memory (mV) | 0.80 | 0.79 | 1.30 | 0.16 |
 | amplifier_gain at 100 MHz | 2.028 | 1.860 | 1.968 | 2.150 |
-| amplifier_bandwidth (GHz) | 4.82 | 4.67 | 4.45 | 5.00 |
-| step run decisions unmatched, of 258 | 4 | 5 | 4 | 1 |
-| 10 Gb/s toggle decisions unmatched, of 496 | 4 | 7 | 6 | 0 |
-| 12.5 Gb/s toggle decisions unmatched, of 496 | 4 | 16 | 9 | 2 |
-| model eye height on the 130-bit pattern (mV) | 146.5 | 118.7 | 136.8 | 137.2 |
+| amplifier_bandwidth (GHz) | 4.81 | 4.69 | 4.47 | 4.90 |
+| step run decisions unmatched, of 258 | 3 | 4 | 4 | 2 |
+| 10 Gb/s toggle decisions unmatched, of 496 | 2 | 5 | 4 | 2 |
+| 12.5 Gb/s toggle decisions unmatched, of 496 | 5 | 11 | 7 | 0 |
+| model eye height on the 130-bit pattern (mV) | 146.0 | 118.7 | 137.1 | 135.2 |
 
-The latch is therefore read 20 to 32 ps before the clock crossing and follows the preamplifier for 40 ps from there. At ss_hot the fit leaves 28 of 1250 decisions unmatched, and the regenerations from 0 to 50 ps that were tried by hand through the latch code leave 28 to 30 there, each at its own best aperture. The runs therefore do not pin down the regeneration at ss_hot, and the model is least faithful at that corner. The aperture and the regeneration also move with the placement of the toggle bits. With the bits centred 33 ps before the crossing, in the working tree after c316347, the same bench gave -7.00 ps and 29 ps at tt, with 9 decisions unmatched.
+The latch is therefore read 9 to 21 ps before the clock crossing and follows the preamplifier for 40 ps from there. At ss_hot the fit leaves 20 of 1250 decisions unmatched, the most of the four corners, so the model is least faithful there. The aperture and the regeneration also move with the placement of the toggle bits and with the slicer. With the slicer before its offset fix and the bits centred 25 ps before the crossing, in the working tree after 5ac30d0, the same bench read the latch 20 to 32 ps before the crossing, and with the bits centred 33 ps before it, after c316347, it gave an aperture of -7.00 ps and a regeneration of 29 ps at tt, with 9 decisions unmatched.
 
 On a machine shared with other simulations, the model_fit run at tt of `make model-parameters` in the working tree after 5ac30d0 took 6 min 50 s of user CPU by `time`, the layout step included. Of that, ngspice took 326 s, the step pair 157 s and the two toggle runs 106 s.
 

@@ -14,7 +14,9 @@ The slicer is `slicer` in `cells/slicer.sp`, a CML latch behind a resistively lo
 
 Each latch tail is a clock device driven rail to rail, so the latch pair's source sits within about 40 mV of vss in the hold. A current source below it would take 0.1 to 0.15 V that the latch does not have at 1.08 V, since its gates sit at the output common mode, about 0.35 V below vdd. Each phase therefore draws what its pair and its loads allow, which is why the current rises at the fast corners.
 
-The preamplifier moves the latch's tracking pair to its own output common mode, about vdd - 0.38 V at tt, whatever the receive amplifier delivers. Its loads of about 435 ohm and its tail of twenty bias fingers are sized for speed rather than gain. The latch takes a bit when the preamplifier's output has crossed zero, and behind one slow pole that crossing comes later after a long run than after a toggle, so the preamplifier's pole sets how far the sampling instant moves with the bits before it. At 1.08 V the pair needs about 0.5 V of Vgs at the bottom of the input range, so the mirrored tail sits in triode with about 50 mV across it at ss_hot and passes about 0.85 mA of its 2 mA. Because the preamplifier is not clocked, its tail node does not move with the clock, so vbn carries no clock kickback.
+The preamplifier moves the latch's tracking pair to its own output common mode, about vdd - 0.38 V at tt, whatever the receive amplifier delivers. Its loads of about 435 ohm are sized for speed rather than gain. The latch takes a bit when the preamplifier's output has crossed zero, and behind one slow pole that crossing comes later after a long run than after a toggle, so the preamplifier's pole sets how far the sampling instant moves with the bits before it. The pair needs about 0.5 V of Vgs at the input common mode, so the tail of thirty bias fingers sits in triode: it passes 2.2 mA with 110 mV across it at tt, and 0.9 mA with 37 mV at ss_hot. The preamplifier's gain at 100 MHz is then 2.71 at tt and 1.67 at ss_hot, and its pole, from an AC run of the slicer alone, is 21.5 ps at tt and 26.1 ps at ss_hot. Because the preamplifier is not clocked, its tail node does not move with the clock, so vbn carries no clock kickback.
+
+The tracking pair's offset reaches the input divided by the preamplifier's gain, and the latch pair's divided also by the gain of the tracking pair. The tracking switch is 64 um wide so that it drops only about 30 mV at ss_hot and does not degenerate the tracking pair. At l 0.16 um the tracking pair's length mismatch, which the kit draws as 2 nm a device whatever its width, is a fifth smaller than at 0.13 um. A wider or longer tracking pair would load the preamplifier's outputs and slow its pole.
 
 While tracking, the extra loads lower the latch's load resistance so that the previous decision (about 0.85 V) decays within the tracking phase, and the hold keeps the full load for its loop gain. The PMOS switches turn off just after the clock crossing. They are 14 um wide because their drain junctions hang on the outputs through the 87 ohm resistors during the hold, where they slow the regeneration.
 
@@ -42,36 +44,39 @@ Run it with `signoff sim signoff/sawdex.toml slicer --corner tt --samples 0`. Th
 
 ## Results
 
-From `signoff sim benches/crossings.toml slicer --samples 0 -j 2` on the working tree after c316347, on the schematic, run at the four corners of the specification and at the five crossings of `benches/crossings.toml`. The slicer decision row (at most 100 ps) is met at all nine.
+From `signoff sim benches/crossings.toml slicer bias --samples 0 -j 2` on the working tree after d1ec98a with the present slicer, on the schematic, run at the four corners of the specification and at the five crossings of `benches/crossings.toml`. The slicer decision row (at most 100 ps) is met at all nine.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | ss_high_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|---|---|---|
 | amp_drop_mv | 409 | 473 | 329 | 412 | 537 | 313 | 438 | 366 | 464 |
-| decision_ps | 49.5 | 90.5 | 73 | 32.5 | 66 | 74.5 | 31 | 43 | 95.5 |
-| swing_mv | 999 | 836 | 937 | 1006 | 784 | 906 | 1052 | 1121 | 820 |
-| swing_90ps_mv | 938 | 640 | 745 | 999 | 732 | 716 | 1028 | 1064 | 578 |
-| input_ff | 42.4 | 41.2 | 40.9 | 45.2 | 43.7 | 42.6 | 43.0 | 40.5 | 41.5 |
-| input_hold_ff | 42.1 | 40.9 | 40.5 | 45.0 | 43.5 | 42.4 | 42.7 | 40.2 | 41.3 |
-| kickback_mv | 1.47 | 1.53 | 1.62 | 2.79 | 2.71 | 2.02 | 1.94 | 2.29 | 2.32 |
-| track_delay_ps | 33.4 | 37.6 | 36.7 | 30.1 | 31.9 | 32.3 | 34.2 | 35.3 | 33.2 |
-| supply_ma | 4.41 | 2.73 | 3.02 | 5.99 | 3.82 | 3.25 | 5.45 | 4.70 | 2.91 |
+| decision_ps | 49.5 | 86.5 | 69.5 | 35 | 66 | 69.5 | 36 | 46.5 | 89.5 |
+| swing_mv | 1050 | 839 | 949 | 1123 | 796 | 918 | 1178 | 1202 | 821 |
+| swing_90ps_mv | 949 | 649 | 765 | 1069 | 729 | 745 | 1080 | 1078 | 607 |
+| input_ff | 43.8 | 41.4 | 41.3 | 47.8 | 44.2 | 43.3 | 46.8 | 42.4 | 41.8 |
+| input_hold_ff | 43.3 | 40.8 | 40.6 | 47.4 | 43.7 | 42.9 | 46.2 | 41.7 | 41.4 |
+| kickback_mv | 1.73 | 1.77 | 1.84 | 3.44 | 2.86 | 2.06 | 2.29 | 2.26 | 2.51 |
+| track_delay_ps | 33.9 | 39.5 | 37.5 | 30.2 | 33.5 | 33.2 | 33.7 | 35.0 | 35.0 |
+| supply_ma | 4.90 | 3.15 | 3.36 | 6.65 | 4.45 | 3.68 | 5.88 | 5.15 | 3.40 |
 
-At the hot corners the slowest decision is at the bottom of the common-mode range, where the preamplifier tail is deepest in triode. At ss_hot_bcs the decisions take 95.5, 92 and 89.5 ps from the bottom to the top of the range, and at ss_hot 90.5, 87.5 and 85 ps. Elsewhere the three differ by 1.5 ps or less. The previous version, with its higher preamplifier gain, decided in 80 ps at ss_hot and 83.5 ps at ss_hot_bcs, with the clock edges then used (25 ps from 0 to 100%).
+At the hot corners the slowest decision is at the bottom of the common-mode range, where the preamplifier tail has the least room. At ss_hot_bcs the decisions take 89.5, 86 and 83 ps from the bottom to the top of the range, and at ss_hot 86.5, 82.5 and 79.5 ps. At tt and ss_cold the three differ by 2.5 ps or less.
 
-Over 30 mismatch samples at tt the offset has a sigma of 4.93 mV (4.45 mV for the previous version), against the specification's 6 mV, and the decisions take 47 to 49.5 ps (`signoff sim signoff/sawdex.toml slicer --corner tt --samples 30` on commit c316347, with the clock edges then used, 25 ps from 0 to 100%). Mismatch runs of 30 samples at the two slow hot corners, with the present edges, gave the figures below. Their offset sigma is not a row, because the specification holds the offset at tt.
+The offset sigma over 30 mismatch samples is below the specification's 6 mV at the four corners (`signoff sim signoff/sawdex.toml slicer --corner tt,ss_hot,ss_cold,ff_cold -j 4` on the same tree, rows slicer_offset and slicer_offset_corners). The specification holds its rows over 1.08 to 1.32 V and 0 to 100 C, so the own row slicer_offset_corners holds the offset at every corner, and slicer_offset at tt.
 
-| Corner | decision_ps over 30 samples | offset sigma |
+| Corner | Offset sigma | decision_ps over 30 samples |
 |---|---|---|
-| ss_hot | 89 to 93.5, every toggle resolved | 6.49 mV |
-| ss_hot_bcs | 93 to 98 where resolved; 18 samples do not resolve the toggle within the hold at the bottom of the common-mode range | 7.54 mV |
+| tt | 4.45 mV | 48.5 to 51 |
+| ss_hot | 5.51 mV | 84.5 to 89.5 |
+| ss_cold | 4.67 mV | 67.5 to 72.5 |
+| ff_cold | 4.37 mV | 34 to 36 |
+| ss_hot_bcs, a crossing | 6.17 mV | 87.5 to 92.5 where resolved; 4 samples do not resolve the toggle within the hold at the bottom of the common-mode range |
 
-The runs were `signoff sim signoff/sawdex.toml slicer --corner ss_hot --samples 30` and `signoff sim benches/crossings.toml slicer --corner ss_hot_bcs --samples 30` on the working tree after 5ac30d0. The lower preamplifier gain at 1.08 V and 100 C (about 1.55) leaves the latch a smaller input at the crossing, so both figures are worse than the previous version's (78.5 to 85.5 ps with every toggle resolved, and 5.16 and 5.76 mV). In one failing sample the latch reached about 0.28 V of the 0.41 V needed 89 ps into the hold at vdd - 0.50 V, and its offset moved by only 0.7 mV over the 80 mV of common mode, so the miss is the decision's speed, not a shift of the threshold. A 30/0.2 um preamplifier pair resolved all 30 samples at ss_hot_bcs (90 ps nominal, 6.05 mV of offset sigma), but its input capacitance cut the eye at the slicer input by 18 to 23 mV at ss_cold and ss_hot in a replay of the receive path, so it was not kept. The case is listed in signoff/pending.
+The ss_hot_bcs row comes from `signoff sim benches/crossings.toml slicer --corner ss_hot_bcs --samples 30 -j 2` on the same tree. Its offset sigma is above 6 mV, and 4 of its samples do not decide (18 for the previous version), which signoff/pending lists. In one failing sample of an earlier version the latch reached about 0.28 V of the 0.41 V needed 89 ps into the hold at vdd - 0.50 V, and its offset moved by only 0.7 mV over the 80 mV of common mode, so the miss is the decision's speed, not a shift of the threshold. A 30/0.2 um preamplifier pair resolved all 30 samples at ss_hot_bcs with that version, but its input capacitance cut the eye at the slicer input by 18 to 23 mV at ss_cold and ss_hot in a replay of the receive path, so it was not kept.
 
 ## Effects on the lane
 
-Each slicer draws 4.41 mA at tt, 0.76 mA more than the previous version, so one end draws about 1.8 mW more. The two slicers together load each receive amplifier output with about 85 fF at tt and 90 fF at ff_cold, and the receive amplifier's bandwidth with them as load is 4.44 to 5.00 GHz over the four corners (rxamp bench on the working tree after c316347, schematic).
+Each slicer draws 4.90 mA at tt, 0.49 mA more than the previous version, so one end draws about 1.2 mW more (lane power 40.96 mW at tt against 39.75 mW). The two slicers together load each receive amplifier output with about 88 fF at tt and 96 fF at ff_cold, and the receive amplifier's bandwidth with them as load is 4.47 to 4.90 GHz over the four corners (`signoff sim signoff/sawdex.toml rxamp port` on the working tree after d1ec98a with the present slicer, schematic).
 
-The small-signal tracking delay (track_delay_ps) is 30 to 38 ps over the corners. A bit after a long run is taken earlier than that, so it is not the sampling instant of every bit. The lane places each clock crossing 25 ps after the eye centre, in the middle of the placements that decide every bit at the slow corners (The sampling instant moved with the bits before it, below).
+The small-signal tracking delay (track_delay_ps) is 30 to 40 ps over the corners. A bit after a long run is taken earlier than that, so it is not the sampling instant of every bit. The lane places each clock crossing 15 ps after the eye centre, near the middle of the placements that decide every bit at the slow corners (Lane design notes, Clocks re-centred for the faster slicer).
 
 ## Design failures
 
@@ -124,7 +129,45 @@ The receive path was then replayed from the bridge nodes of one lane run a corne
 
 Placements below 15 ps were not tried at ss_hot in this comparison. The last row is the design, with the input neutralization raised from 12 to 14 fF, which lowered the kickback at tt from 2.7 to 1.5 mV and the input capacitance from 44.1 to 42.4 fF.
 
-The lane had placed each crossing one small-signal tracking delay of the slicer at tt after the eye centre, which is 33.4 ps for this design. The replay of the design decided every bit from 4 to 42 ps at ss_cold and from 10 to 46 ps at ss_hot, and made errors at 5 and 48 ps at ss_hot. At tt and ff_cold the same design with 12 fF of neutralization decided every bit from 0 to 40 ps and erred at 50 ps, and nothing between was tried. At 33 ps the late side of ss_cold keeps only about 9 ps, and the lane run at 43 ps made one error there (near end, held at -45.0 mV; lane bench with the crossing 43 ps after the centre, working tree after c316347, txcore extracted). The lane therefore places each crossing 25 ps after the eye centre, the middle of the span that decides every bit at both slow corners.
+The lane had placed each crossing one small-signal tracking delay of the slicer at tt after the eye centre, which is 33.4 ps for this design. The replay of the design decided every bit from 4 to 42 ps at ss_cold and from 10 to 46 ps at ss_hot, and made errors at 5 and 48 ps at ss_hot. At tt and ff_cold the same design with 12 fF of neutralization decided every bit from 0 to 40 ps and erred at 50 ps, and nothing between was tried. At 33 ps the late side of ss_cold keeps only about 9 ps, and the lane run at 43 ps made one error there (near end, held at -45.0 mV; lane bench with the crossing 43 ps after the centre, working tree after c316347, txcore extracted). The lane therefore placed each crossing 25 ps after the eye centre, the middle of the span that decides every bit at both slow corners, until the offset fix below moved it to 15 ps.
+
+### The offset missed at the slow hot corner
+
+The version before this one had twenty tail fingers, a 12/0.13 um tracking pair and a 16 um tracking switch. Its offset sigma over 30 samples was 6.49 mV at ss_hot, against the specification's 6 mV (`signoff sim signoff/sawdex.toml slicer --corner ss_hot --samples 30` on d1ec98a with the own row slicer_offset_corners added). The row slicer_offset has no corners, so it ran at tt alone.
+
+To find the cause, the offset search of the slicer bench was run in a copy of the bench that prints the offset alone, with the kit's mismatch switched off (mm_ok=0) on every slicer device but one group, seeds 1 to 30 at ss_hot. The copy and its scripts are not part of the project. With every group on it gives the bench's 6.49 mV at ss_hot, and 4.95 mV at tt.
+
+| Devices with mismatch | Offset sigma at ss_hot |
+|---|---|
+| preamplifier pair | 3.03 mV |
+| tracking pair | 3.51 mV |
+| latch pair | 3.82 mV |
+| latch loads and extra loads | 0.98 mV |
+| preamplifier loads | 0.60 mV |
+| tail, clock devices and PMOS switches | 0.17 mV |
+| neutralization capacitors | 0.05 mV |
+
+The tracking and latch pairs reach the input divided by the preamplifier's gain, which is 1.55 at ss_hot against 2.41 at tt, so at ss_hot each is larger than the input pair's own share. At l 0.13 um their length mismatch, which the kit draws as 2 nm a device whatever its width, adds about as much as their threshold mismatch. The 16 um tracking switch dropped 100 mV at ss_hot and degenerated the tracking pair, which lowered the gain that divides the latch pair's offset.
+
+Each change below was tried on that version with the same copy of the bench (offset sigma at ss_hot, 30 samples) and with the whole bench without mismatch (decision_ps). The pole is the preamplifier's, from an AC run of the slicer alone at ss_hot.
+
+| Change | Offset sigma at ss_hot | decision_ps at ss_hot and tt | Pole at ss_hot |
+|---|---|---|---|
+| previous version | 6.49 mV | 90.5, 49.5 | 24.8 ps |
+| tracking pair 24/0.13 um | 5.55 mV | 104, 48 | 33.8 ps |
+| tracking pair 12/0.26 um | 5.81 mV | not resolved, 51.5 | 31.2 ps |
+| preamplifier pair 26/0.15 um | 6.63 mV | not run | 25.8 ps |
+| tail of 30 fingers | 6.22 mV | 89.5, 54.5 | 24.6 ps |
+| tracking switch 32 um | 6.11 mV | 85, 46.5 | 24.8 ps |
+| tail of 30 fingers, tracking switch 48 um | 5.72 mV | 83.5, 50.5 | 24.6 ps |
+| and latch pair 28/0.15 um | 5.65 mV | 92, 54.5 | not run |
+| tail of 30 fingers, tracking switch 48 um, tracking pair 16/0.18 um | 5.04 mV | 88.5, 47 | 30.9 ps |
+| tail of 40 fingers, tracking switch 64 um, tracking pair 12/0.16 um | 5.39 mV | 86, 55 | 26.0 ps |
+| tail of 30 fingers, tracking switch 64 um, tracking pair 12/0.16 um | 5.51 mV | 86.5, 49.5 | 26.1 ps |
+
+The last row is the design. The preamplifier pair at l 0.15 um had more gain (1.82 at ss_hot) but more length mismatch of its own. The 16/0.18 um tracking pair gave the smallest offset but slowed the preamplifier's pole by 6 ps, and the 40-finger tail raised the input capacitance at ff_cold from 45 to 53 fF and the kickback there from 2.8 to 5.0 mV. The design keeps the pole within 1.3 ps of the previous version's at ss_hot (26.1 against 24.8 ps) and 0.4 ps at tt (21.5 against 21.1 ps).
+
+The wider tracking switch also moved the instant at which the slicer takes its input. In the same copy of the bench, a 20 mV step after a long run of the other sign was taken when it came 37 ps before the clock crossing at ss_cold and 43.5 ps at ss_hot, against 48 and 55.5 ps for the previous version, and 36 against 44 ps at tt. With the clock crossing 25 ps after the eye centre, the lane then made one error at ss_cold with the crossing 10 ps later (near end, held at -198.6 mV; `signoff sim benches/placement.toml lane_late` at 35 ps on the working tree after d1ec98a, txcore extracted). The lane now places each crossing 15 ps after the eye centre (Lane design notes, Clocks placed from a pass at another phase).
 
 ## Common mode read from a vector that was not saved
 
