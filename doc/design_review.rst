@@ -345,10 +345,10 @@ say otherwise.
        an aperture, a regeneration and a memory, fitted at every corner.
        model_fit prints the cursors at the latch's tracking input, and
        ``make model-long`` sets the voltage margin beside three sigma of the
-       combined offset. With the widened preamplifier the pole is 21.1 ps at
-       tt and 24.8 ps at ss_hot, the post-cursor 13.5% and 26.4% at 10 Gb/s,
-       and the margin 27.0, 5.1, 12.5 and 24.6 mV at tt, ss_hot, ss_cold and
-       ff_cold against 20.7 mV, with no error on PRBS15. These are printed
+       combined offset. With the present slicer the pole is 21.5 ps at tt
+       and 26.1 ps at ss_hot, the post-cursor 12.4% and 26.8% at 10 Gb/s,
+       and the margin 30.1, 5.5, 14.1 and 23.0 mV at tt, ss_hot, ss_cold and
+       ff_cold against 19.6 mV, with no error on PRBS15. These are printed
        figures without rows.
      - model_fit bench at four corners,
        ``make model-long`` (Long model records)
@@ -356,19 +356,19 @@ say otherwise.
        by 29 to 73 mV. The preamplifier's post-cursor is 47.5% of its
        cursor, and the previous decision shifts the latch by 28 to 36 mV.
      - serious
-     - None in the circuit, so errors_12g5 stays a stretch figure with 18
-       errors. model_fit prints the cursors at 12.5 Gb/s, where the latch's
-       post-cursor is 29.1% of the cursor at tt and 37.9% at ss_hot, and fits
+     - None in the circuit, so errors_12g5 stays a stretch figure, now with
+       6 errors. model_fit prints the cursors at 12.5 Gb/s, where the latch's
+       post-cursor is 26.8% of the cursor at tt and 37.3% at ss_hot, and fits
        the regeneration on a toggle run at 6.25 GHz clocks as well as at 5 GHz.
      - lane12g5 at tt, model_fit bench at four corners
    * - The far-end pulse at the bridge difference, before the coupling
        capacitors, carries a tail of about -5 mV a bit for ten bits. The
-       model's PRBS15 eye is 99.9 mV at tt and 68.4 mV at ss_hot against
-       144.5 and 119.0 mV on the 130-bit pattern.
+       model's PRBS15 eye is 101.7 mV at tt and 69.1 mV at ss_hot against
+       146.0 and 118.7 mV on the 130-bit pattern.
      - moderate
      - None in the circuit yet. model_fit prints the sum of the pulse
-       from 2 to 30 UI after the cursor at the bridge difference, -46.5% of the
-       cursor at tt and -45.5 to -48.0% over the corners at 10 Gb/s.
+       from 2 to 30 UI after the cursor at the bridge difference, -46.4% of the
+       cursor at tt and -45.4 to -48.0% over the corners at 10 Gb/s.
      - model_fit bench at four corners
    * - The model's slicer decided ``in > offset`` with an offset fitted on a
        schematic without mismatch (0.000 mV) and had no aperture or memory,
@@ -381,7 +381,7 @@ say otherwise.
        preamplifier's later changes still add to it, keeps a memory of its last
        decision, and takes its threshold from ``+threshold_mv`` and
        ``+threshold_END_PHASE_mv``. Each parameter is fitted at every corner.
-       model_eye reads 8.03% at tt. ``doc/model_long.md`` is written only
+       model_eye reads 7.91% at tt. ``doc/model_long.md`` is written only
        by ``make model-long`` and committed as it was written.
      - model_fit bench at four corners, model bench at
        tt (model_eye), ``make model-long``, ``make model-known-answer``, and the

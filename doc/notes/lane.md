@@ -66,7 +66,7 @@ The sampling point was moved as a first check, on the same ten samples:
 | 50 ps | five errors in sample 2 |
 | 35 ps | tt and samples 1 to 3 without error; the run was stopped before samples 4 to 10 |
 
-With the present slicer and the clocks 25 ps after the eye centre, the lane makes no error in any of the ten samples, and the weakest decision of every sample is at least 853 mV, in samples 5 and 6 (`signoff sim signoff/sawdex.toml lane --corner tt --samples 10` on the working tree after 5ac30d0, txcore extracted). The eyes are 152.8 to 165.4 mV high and 0.594 to 0.690 UI wide.
+With the present slicer and the clocks 15 ps after the eye centre, the lane makes no error in any of the ten samples, and the weakest decision of every sample is at least 811.1 mV, in sample 5 (row errors_mismatch in the CI run of 9a427c5, txcore extracted). The eyes are 152.2 to 165.3 mV high and 0.590 to 0.688 UI wide. With the slicer before its offset fix and the clocks 25 ps after the eye centre, the weakest decision was at least 853 mV (working tree after 5ac30d0).
 
 ## CPU time of the lane runs
 

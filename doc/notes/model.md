@@ -59,7 +59,7 @@ The latch is therefore read 9 to 21 ps before the clock crossing and follows the
 
 On a machine shared with other simulations, the model_fit run at tt of `make model-parameters` in the working tree after 5ac30d0 took 6 min 50 s of user CPU by `time`, the layout step included. Of that, ngspice took 326 s, the step pair 157 s and the two toggle runs 106 s.
 
-The toggle runs at tt show what the regeneration is for. The table gives the smallest toggle that the even slicer decides rightly at every larger level. The figures were read by hand from the toggle runs of the tt fit above, the fit's through the latch code with its parameters.
+The toggle runs at tt show what the regeneration is for. The table gives the smallest toggle that the even slicer decides rightly at every larger level. The figures were read by hand from the toggle runs of the tt fit in the working tree after 5ac30d0, with the slicer before its offset fix, the fit's through the latch code with its parameters. They were not read again for the present slicer.
 
 | Toggle run at tt | Bit after the toggle | Circuit (mV) | Fit (mV) |
 |---|---|---|---|
@@ -78,26 +78,26 @@ The model_fit bench prints the cursors of the through pulse from the same step r
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bridge cursor at 10 Gb/s (mV) | 113.7 | 111.0 | 115.5 | 112.7 |
-| bridge pre-cursor at 10 Gb/s (%) | 1.8 | 2.7 | 1.7 | 1.2 |
-| bridge post-cursor at 10 Gb/s (%) | 3.9 | 6.2 | 3.1 | 3.7 |
-| bridge 2 to 30 UI tail at 10 Gb/s (%) | -46.5 | -46.8 | -48.0 | -45.5 |
-| latch cursor at 10 Gb/s (mV) | 328.6 | 194.2 | 315.9 | 346.8 |
-| latch pre-cursor at 10 Gb/s (%) | 8.9 | 12.4 | 10.3 | 7.5 |
-| latch post-cursor at 10 Gb/s (%) | 13.5 | 26.4 | 22.0 | 6.3 |
-| bridge cursor at 12.5 Gb/s (mV) | 103.8 | 99.9 | 105.3 | 103.8 |
-| bridge pre-cursor at 12.5 Gb/s (%) | 4.9 | 5.8 | 4.7 | 4.2 |
-| bridge post-cursor at 12.5 Gb/s (%) | 12.2 | 16.8 | 12.0 | 10.5 |
-| bridge 2 to 30 UI tail at 12.5 Gb/s (%) | -51.7 | -53.4 | -53.9 | -49.6 |
-| latch cursor at 12.5 Gb/s (mV) | 281.0 | 163.2 | 267.5 | 299.0 |
-| latch pre-cursor at 12.5 Gb/s (%) | 18.9 | 24.3 | 21.2 | 15.9 |
-| latch post-cursor at 12.5 Gb/s (%) | 29.1 | 37.9 | 34.3 | 23.6 |
+| bridge cursor at 10 Gb/s (mV) | 113.3 | 110.7 | 115.0 | 112.3 |
+| bridge pre-cursor at 10 Gb/s (%) | 1.8 | 2.7 | 1.6 | 1.4 |
+| bridge post-cursor at 10 Gb/s (%) | 3.8 | 6.1 | 3.0 | 3.2 |
+| bridge 2 to 30 UI tail at 10 Gb/s (%) | -46.4 | -46.8 | -48.0 | -45.4 |
+| latch cursor at 10 Gb/s (mV) | 364.0 | 205.7 | 342.6 | 383.6 |
+| latch pre-cursor at 10 Gb/s (%) | 10.2 | 13.7 | 12.0 | 8.5 |
+| latch post-cursor at 10 Gb/s (%) | 12.4 | 26.8 | 21.2 | 4.9 |
+| bridge cursor at 12.5 Gb/s (mV) | 103.3 | 99.5 | 104.8 | 103.4 |
+| bridge pre-cursor at 12.5 Gb/s (%) | 4.9 | 5.8 | 5.3 | 4.1 |
+| bridge post-cursor at 12.5 Gb/s (%) | 12.1 | 16.8 | 11.3 | 10.4 |
+| bridge 2 to 30 UI tail at 12.5 Gb/s (%) | -51.7 | -53.4 | -53.9 | -49.5 |
+| latch cursor at 12.5 Gb/s (mV) | 307.4 | 171.0 | 287.5 | 326.7 |
+| latch pre-cursor at 12.5 Gb/s (%) | 20.4 | 27.8 | 23.0 | 17.8 |
+| latch post-cursor at 12.5 Gb/s (%) | 26.8 | 37.3 | 33.5 | 21.1 |
 
-The bridge's tail of about -47% at 10 Gb/s is the -5 mV a bit over ten bits that the long records show. At the latch the preamplifier's pole adds to the receive amplifier's, so the post-cursor at 10 Gb/s is 14% at tt and 26% at ss_hot, and at 12.5 Gb/s it is 24% to 38%. With the slicer before c316347 (runs on commit a8c45c3) it was 20% and 35%, and 41% to 51%.
+The bridge's tail of about -47% at 10 Gb/s is the -5 mV a bit over ten bits that the long records show. At the latch the preamplifier's pole adds to the receive amplifier's, so the post-cursor at 10 Gb/s is 12% at tt and 27% at ss_hot, and at 12.5 Gb/s it is 21% to 37%. With the slicer before its offset fix (working tree after 5ac30d0) it was 14% and 26%, and 24% to 38%, and with the slicer before c316347 (runs on commit a8c45c3) 20% and 35%, and 41% to 51%.
 
 ## Agreement with the transistors
 
-The model bench runs the transistor lane on the same 130-bit pattern at the corners given to `--compare-at` (tt in signoff/sawdex.toml), with the slicers clocked at the model's eye centres. Run `make model` for the figures at tt. The run `signoff sim signoff/sawdex.toml model --corner tt -j 2 --out build/signoff/helper_model_5ac30d0` in the working tree after 5ac30d0, txcore extracted, read 146.5 mV of model eye against 159.3 mV on transistors (8.03%), and the model made no error on the pattern. With the slicer before c316347, the model bench's run on commit 5b434d4 read 144.3 mV against 155.4 mV (7.18%). The first fit, before the pulses were taken from a full-swing step, read 25 mV.
+The model bench runs the transistor lane on the same 130-bit pattern at the corners given to `--compare-at` (tt in signoff/sawdex.toml), with the slicers clocked at the model's eye centres. Run `make model` for the figures at tt. The run `signoff sim signoff/sawdex.toml model --corner tt -j 1` in the working tree after d1ec98a with the present slicer, txcore extracted, read 146.0 mV of model eye against 158.6 mV on transistors (7.91%), and the model made no error on the pattern. With the slicer before its offset fix, in the working tree after 5ac30d0, it read 146.5 mV against 159.3 mV (8.03%). With the slicer before c316347, the model bench's run on commit 5b434d4 read 144.3 mV against 155.4 mV (7.18%). The first fit, before the pulses were taken from a full-swing step, read 25 mV.
 
 ## Known answer against mismatch samples 5 and 6
 
@@ -205,9 +205,9 @@ The model testbench first wrote each sample's time with five significant digits.
 
 ## What the long records show
 
-`make model-long` fits the model at every corner, runs the slicer and rxamp benches with 30 mismatch samples at tt, and then runs 40950 bits of 8b/10b-coded PRBS15 in each direction through the model at each corner, with the threshold of all four slicers swept up and down. It writes the Long model records, whose table is the record of the target's run in the working tree after 5ac30d0. At tt the model's eye at the slicer input is 102.2 mV, against 146.5 mV on the 130-bit pattern. With no shift the model makes no error at any corner. Its voltage margin is 27.0 mV at tt, 5.1 mV at ss_hot, 12.5 mV at ss_cold and 24.6 mV at ff_cold, against 20.7 mV of three sigma of the receive amplifier's and the slicer's offsets combined (4.79 and 4.95 mV over 30 samples at tt). The margin therefore covers three sigma at tt and ff_cold but not at ss_hot or ss_cold. At ss_hot it is 10.2 mV up and 5.1 mV down.
+`make model-long` fits the model at every corner, runs the slicer and rxamp benches with 30 mismatch samples at tt, and then runs 40950 bits of 8b/10b-coded PRBS15 in each direction through the model at each corner, with the threshold of all four slicers swept up and down. It writes the Long model records, whose table is the record of the target's run in the working tree after d1ec98a with the present slicer. At tt the model's eye at the slicer input is 101.7 mV, against 146.0 mV on the 130-bit pattern. With no shift the model makes no error at any corner. Its voltage margin is 30.1 mV at tt, 5.5 mV at ss_hot, 14.1 mV at ss_cold and 23.0 mV at ff_cold, against 19.6 mV of three sigma of the receive amplifier's and the slicer's offsets combined (4.79 and 4.45 mV over 30 samples at tt). The margin therefore covers three sigma at tt and ff_cold but not at ss_hot or ss_cold. At ss_hot it is 9.0 mV up and 5.5 mV down.
 
-The placement of the clocks moves these margins. The same target in the working tree after c316347, with the clocks 33 ps after the eye centre, gave the same eyes and no error, with margins of 15.2, 6.2, 11.3 and 12.9 mV at tt, ss_hot, ss_cold and ff_cold.
+The placement of the clocks and the slicer move these margins. With the slicer before its offset fix and the clocks 25 ps after the eye centre, in the working tree after 5ac30d0, the margins were 27.0, 5.1, 12.5 and 24.6 mV. The same target in the working tree after c316347, with the clocks 33 ps after the eye centre, gave the same eyes and no error, with margins of 15.2, 6.2, 11.3 and 12.9 mV at tt, ss_hot, ss_cold and ff_cold.
 
 With the slicer before c316347 the model made errors on the same record. On commit a8c45c3 it made 2 at tt and at ff_cold, 64 at ss_hot and 90 at ss_cold with no shift, so its margin was 0 at every corner against 19.6 mV. The first slicer model, read at one instant, made no error at tt and ff_cold on commit 1e0e46f, with margins of 5.9 and 5.1 mV, and 26 and 12 errors at ss_hot and ss_cold. The earliest slicer model, which decided on its input itself, made no error at any corner.
 

@@ -7,14 +7,14 @@ The slicer is `slicer` in `cells/slicer.sp`, a CML latch behind a resistively lo
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | input | receive amplifier output, common mode vdd - 0.58 V to vdd - 0.27 V over the corners |
 | clkp, clkn | input | rail-to-rail half-rate clock through 50 ohm. Tracking while clkp is high |
-| outp, outn | output | held decision, about 0.83 to 1.14 V differential once settled |
+| outp, outn | output | held decision, about 0.84 to 1.12 V differential once settled |
 | vbn | input | gate line from the bias mirror, for the preamplifier tail |
 
 ## How it works
 
 Each latch tail is a clock device driven rail to rail, so the latch pair's source sits within about 40 mV of vss in the hold. A current source below it would take 0.1 to 0.15 V that the latch does not have at 1.08 V, since its gates sit at the output common mode, about 0.35 V below vdd. Each phase therefore draws what its pair and its loads allow, which is why the current rises at the fast corners.
 
-The preamplifier moves the latch's tracking pair to its own output common mode, about vdd - 0.38 V at tt, whatever the receive amplifier delivers. Its loads of about 435 ohm are sized for speed rather than gain. The latch takes a bit when the preamplifier's output has crossed zero, and behind one slow pole that crossing comes later after a long run than after a toggle, so the preamplifier's pole sets how far the sampling instant moves with the bits before it. The pair needs about 0.5 V of Vgs at the input common mode, so the tail of thirty bias fingers sits in triode: it passes 2.2 mA with 110 mV across it at tt, and 0.9 mA with 37 mV at ss_hot. The preamplifier's gain at 100 MHz is then 2.71 at tt and 1.67 at ss_hot, and its pole, from an AC run of the slicer alone, is 21.5 ps at tt and 26.1 ps at ss_hot. Because the preamplifier is not clocked, its tail node does not move with the clock, so vbn carries no clock kickback.
+The preamplifier moves the latch's tracking pair to its own output common mode, about vdd - 0.51 V at tt and vdd - 0.23 V at ss_hot, whatever the receive amplifier delivers. Its loads of about 435 ohm are sized for speed rather than gain. The latch takes a bit when the preamplifier's output has crossed zero, and behind one slow pole that crossing comes later after a long run than after a toggle, so the preamplifier's pole sets how far the sampling instant moves with the bits before it. The pair needs about 0.5 V of Vgs at the input common mode, so the tail of thirty bias fingers sits in triode: it passes 2.2 mA with 110 mV across it at tt, and 0.9 mA with 37 mV at ss_hot. The preamplifier's gain at 100 MHz is then 2.71 at tt and 1.67 at ss_hot, and its pole, from an AC run of the slicer alone, is 21.5 ps at tt and 26.1 ps at ss_hot. Because the preamplifier is not clocked, its tail node does not move with the clock, so vbn carries no clock kickback.
 
 The tracking pair's offset reaches the input divided by the preamplifier's gain, and the latch pair's divided also by the gain of the tracking pair. The tracking switch is 64 um wide so that it drops only about 30 mV at ss_hot and does not degenerate the tracking pair. At l 0.16 um the tracking pair's length mismatch, which the kit draws as 2 nm a device whatever its width, is a fifth smaller than at 0.13 um. A wider or longer tracking pair would load the preamplifier's outputs and slow its pole.
 
@@ -40,7 +40,7 @@ The bench first finds the input offset by bisection. It then holds the latch for
 | track_delay_ps | small-signal tracking delay, the group delay from the input to the output at 2.5 GHz while tracking |
 | supply_track_ma, supply_hold_ma, supply_ma | supply current in each phase and over a cycle, at the middle common mode |
 
-Run it with `signoff sim signoff/sawdex.toml slicer --corner tt --samples 0`. The offset row needs `--samples 30`. The crossings of the specification's ranges run with `signoff sim benches/crossings.toml slicer --samples 0`.
+Run it with `signoff sim signoff/sawdex.toml slicer --corner tt --samples 0`. The offset rows need `--samples 30`: slicer_offset holds the sigma at tt and slicer_offset_corners at all four corners. The crossings of the specification's ranges run with `signoff sim benches/crossings.toml slicer --samples 0`.
 
 ## Results
 
