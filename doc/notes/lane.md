@@ -26,9 +26,9 @@ The bench took each end's eye centre from a first pass whose clocks sat at an ar
 
 The counted pass now measures its own eye centres and is repeated, up to four times, until they lie within 0.5 ps of the centres that its clocks were placed from. If the centres return to an earlier placement, every pass of that cycle counts and the worst is printed. errors keeps the first counted pass, and errors_placed the pass that the placement settled on. The clocks ramp over 31.25 ps, which is 25 ps from 10 to 90%. The eye search clocks the slicers 1.7 bits after the line's delay, where earlier runs found the centre, so that the first counted pass usually settles at once. The slicer notes (The sampling instant moved with the bits before it) give the errors that the new row showed and the slicer that mended them.
 
-## Clocks re-centred for the faster slicer
+## Placement of the clock crossing
 
-The slicer mended for its offset at ss_hot (slicer notes, The offset missed at the slow hot corner) takes its input closer to the clock crossing than the slicer before it, by 8 ps at tt and 11 to 12 ps at the slow corners. With the crossing 25 ps after the eye centre, the lane still decided every bit at every corner, but 10 ps later it made one error at ss_cold. The lane now places each crossing 15 ps after the eye centre. The runs were `signoff sim signoff/sawdex.toml lane` and `signoff sim benches/placement.toml` at the four corners on the working tree after d1ec98a with the present slicer, txcore extracted. Each figure is the weakest decision over both ends and every counted pass, in mV, and a negative one is an error.
+The lane places each clock crossing 15 ps after the eye centre, near the middle of the placements that decide every bit at the slow corners with the present slicer. The slicer notes (The offset missed at the slow hot corner) tell why it moved from 25 ps. The runs were `signoff sim signoff/sawdex.toml lane` and `signoff sim benches/placement.toml` at the four corners on the working tree after d1ec98a with the present slicer, txcore extracted; the 25 ps row comes from the lane bench while its rule was still 25 ps, and the 35 ps row from lane_late of the placement configuration of d1ec98a. Each figure is the weakest decision over both ends and every counted pass, in mV, and a negative one is an error.
 
 | Crossing after the eye centre | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

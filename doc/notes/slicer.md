@@ -76,7 +76,7 @@ The ss_hot_bcs row comes from `signoff sim benches/crossings.toml slicer --corne
 
 Each slicer draws 4.90 mA at tt, 0.49 mA more than the previous version, so one end draws about 1.2 mW more (lane power 40.96 mW at tt against 39.75 mW). The two slicers together load each receive amplifier output with about 88 fF at tt and 96 fF at ff_cold, and the receive amplifier's bandwidth with them as load is 4.47 to 4.90 GHz over the four corners (`signoff sim signoff/sawdex.toml rxamp port` on the working tree after d1ec98a with the present slicer, schematic).
 
-The small-signal tracking delay (track_delay_ps) is 30 to 40 ps over the corners. A bit after a long run is taken earlier than that, so it is not the sampling instant of every bit. The lane places each clock crossing 15 ps after the eye centre, near the middle of the placements that decide every bit at the slow corners (Lane design notes, Clocks re-centred for the faster slicer).
+The small-signal tracking delay (track_delay_ps) is 30 to 40 ps over the corners. A bit after a long run is taken earlier than that, so it is not the sampling instant of every bit. The lane places each clock crossing 15 ps after the eye centre, near the middle of the placements that decide every bit at the slow corners (Lane design notes, Placement of the clock crossing).
 
 ## Design failures
 
@@ -167,7 +167,7 @@ Each change below was tried on that version with the same copy of the bench (off
 
 The last row is the design. The preamplifier pair at l 0.15 um had more gain (1.82 at ss_hot) but more length mismatch of its own. The 16/0.18 um tracking pair gave the smallest offset but slowed the preamplifier's pole by 6 ps, and the 40-finger tail raised the input capacitance at ff_cold from 45 to 53 fF and the kickback there from 2.8 to 5.0 mV. The design keeps the pole within 1.3 ps of the previous version's at ss_hot (26.1 against 24.8 ps) and 0.4 ps at tt (21.5 against 21.1 ps).
 
-The wider tracking switch also moved the instant at which the slicer takes its input. In the same copy of the bench, a 20 mV step after a long run of the other sign was taken when it came 37 ps before the clock crossing at ss_cold and 43.5 ps at ss_hot, against 48 and 55.5 ps for the previous version, and 36 against 44 ps at tt. With the clock crossing 25 ps after the eye centre, the lane then made one error at ss_cold with the crossing 10 ps later (near end, held at -198.6 mV; `signoff sim benches/placement.toml lane_late` at 35 ps on the working tree after d1ec98a, txcore extracted). The lane now places each crossing 15 ps after the eye centre (Lane design notes, Clocks placed from a pass at another phase).
+The wider tracking switch also moved the instant at which the slicer takes its input. In the same copy of the bench, a 20 mV step after a long run of the other sign was taken when it came 37 ps before the clock crossing at ss_cold and 43.5 ps at ss_hot, against 48 and 55.5 ps for the previous version, and 36 against 44 ps at tt. With the clock crossing 25 ps after the eye centre, the lane then made one error at ss_cold with the crossing 10 ps later (near end, held at -198.6 mV; `signoff sim benches/placement.toml lane_late` at 35 ps on the working tree after d1ec98a, txcore extracted). The lane now places each crossing 15 ps after the eye centre (Lane design notes, Placement of the clock crossing).
 
 ## Common mode read from a vector that was not saved
 
