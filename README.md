@@ -101,7 +101,7 @@ The coil model has no process corner, so each corner moves only its temperature.
 - The receive amplifier's bandwidth with both slicers as load is 4.5 to 4.9 GHz against the plan's 7 GHz.
 - The 12.5 Gb/s stretch row makes 6 errors at tt.
 - At ss, 1.08 V, 100 C with bcs passives (`make crossings`) the bias core's M2 is 45.6 mV above saturation against 50 mV, 4 of 30 slicer mismatch samples do not decide a 20 mV toggle within the hold, and the slicer's offset sigma is 6.17 mV against 6 mV.
-- A clean-clone CI run of 9a427c5 took 16,934 CPU seconds on an 8-core machine that ran other simulations for its first 31 minutes, against the budget of 6,000 s; ded0843 took 6,951 s on the idle machine (CI notes).
+- A clean-clone CI run of b4c133f took 15,022 CPU seconds on an idle 8-core machine, against the budget of 6,000 s; ded0843 took 6,951 s (CI notes).
 - Extraction is capacitance only, so the IR drop along txcore's buses is not simulated.
 - The model has no noise and no dependence on supply or temperature within a run. Mismatch enters it only as slicer thresholds set from outside. The transistor lane makes no error in its mismatch samples, so the model has no known answer on transistor errors, and `make model-known-answer` stops with that message.
 - The model's voltage margin on PRBS15 (`make model-long`) is 5.5 mV at ss_hot and 14.1 mV at ss_cold, against 19.6 mV of three sigma of the combined receive and slicer offset.

@@ -177,4 +177,4 @@ The logic testbench runs two instances around the lane model at tt and flips six
 - The model's voltage margin on PRBS15 is 5.5 mV at ss_hot and 14.1 mV at ss_cold, against 19.6 mV of three sigma of the combined offset (Long model records).
 - No transistor run covers a long record, so the PRBS15 figures rest on the model alone.
 - The flow's timing uses one extraction for both corners and sets no clock uncertainty.
-- A clean-clone CI run of 9a427c5 took 16,934 CPU seconds on an 8-core machine that ran other simulations for its first 31 minutes, and one of ded0843 6,951 s on the idle machine, both over the 6,000 s that two hours on two cores allow.
+- A clean-clone CI run of b4c133f took 15,022 CPU seconds on an idle 8-core machine, and one of ded0843 6,951 s, both over the 6,000 s that two hours on two cores allow (CI notes).
